@@ -1,0 +1,4 @@
+* cs_seg: current-source segment
+.subckt cs_seg DRAIN BIAS VSS
+XM1 DRAIN BIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1
+.ends

@@ -1,0 +1,43 @@
+"""Shape helpers"""
+
+import klayout.db as kdb
+
+from .rules import LAYERS
+
+
+def layer(cell, name):
+    return cell.layout().layer(*LAYERS[name])
+
+
+def rect(cell, name, x0, y0, x1, y1):
+    box = kdb.Box(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))
+    cell.shapes(layer(cell, name)).insert(box)
+    return box
+
+
+def pin(cell, metal, text, box):
+    """Draw a labelled pin shape over existing metal."""
+    cell.shapes(layer(cell, metal)).insert(box)
+    cell.shapes(layer(cell, metal + ".pin")).insert(box)
+    centre = box.center()
+    cell.shapes(layer(cell, metal + ".label")).insert(kdb.Text(text, centre.x, centre.y))
+
+
+def cut_positions(start, stop, size, space):
+    """Centre as many cuts as fit between start and stop, returning their lower edges."""
+    count = (stop - start - size) // (size + space) + 1
+    if count < 1:
+        return []
+    span = count * size + (count - 1) * space
+    slack = stop - start - span
+    first = start + (slack // 2) // 5 * 5
+    return [first + index * (size + space) for index in range(count)]
+
+
+def cut_array(cell, name, x0, y0, x1, y1, size, space):
+    """Fill a box with a centred array of square cuts, returning their boxes."""
+    boxes = []
+    for x in cut_positions(x0, x1, size, space):
+        for y in cut_positions(y0, y1, size, space):
+            boxes.append(rect(cell, name, x, y, x + size, y + size))
+    return boxes

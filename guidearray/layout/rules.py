@@ -1,0 +1,132 @@
+"""SKY130 layout rules"""
+
+# Values are in nm on the 5 nm manufacturing grid, named after the kit's
+# periphery rules. Where Magic's full rule set asks for more than the
+# KLayout deck, the larger value is kept.
+
+KIT = "sky130"
+GRID = 5
+
+LAYERS = {
+    "nwell": (64, 20),
+    "diff": (65, 20),
+    "tap": (65, 44),
+    "poly": (66, 20),
+    "licon1": (66, 44),
+    "npc": (95, 20),
+    "nsdm": (93, 44),
+    "psdm": (94, 20),
+    "li1": (67, 20),
+    "li1.label": (67, 5),
+    "li1.pin": (67, 16),
+    "mcon": (67, 44),
+    "met1": (68, 20),
+    "met1.label": (68, 5),
+    "met1.pin": (68, 16),
+    "via": (68, 44),
+    "met2": (69, 20),
+    "met2.label": (69, 5),
+    "met2.pin": (69, 16),
+    "via2": (69, 44),
+    "met3": (70, 20),
+    "met3.label": (70, 5),
+    "met3.pin": (70, 16),
+    "via3": (70, 44),
+    "met4": (71, 20),
+    "met4.label": (71, 5),
+    "met4.pin": (71, 16),
+}
+
+RULES = {
+    # diffusion and tap
+    "diff.width": 150,           # difftap.1
+    "gate.width_min": 420,       # difftap.2, narrowest nfet_01v8 and pfet_01v8
+    "diff.space": 270,           # difftap.3
+    "nwell.enclose_pdiff": 180,  # difftap.8
+    "nwell.space_ndiff": 340,    # difftap.9
+    "nwell.enclose_ntap": 180,   # difftap.10
+    "nwell.space_ptap": 130,     # difftap.11
+    "nwell.width": 840,          # nwell.1
+    "implant.enclose_diff": 125,  # nsd.5a, psd.5a
+    "implant.width": 380,        # nsd.1, psd.1
+    # poly
+    "poly.width": 150,           # poly.1a
+    "poly.space": 210,           # poly.2
+    "poly.space_diff": 75,       # poly.4
+    "poly.diff_extension": 250,  # poly.7
+    "poly.endcap": 130,          # poly.8
+    # local interconnect contact
+    "licon.size": 170,           # licon.1
+    "licon.space": 170,          # licon.2
+    "licon.diff_enclose": 40,    # licon.5a
+    "licon.diff_enclose_end": 60,  # licon.5c
+    "licon.tap_enclose_end": 120,  # licon.7
+    "licon.poly_enclose": 50,    # licon.8
+    "licon.poly_enclose_end": 80,  # licon.8a
+    "licon.space_gate": 55,      # licon.11
+    "licon.poly_space_diff": 190,  # licon.14
+    "licon.poly_space_pdiff": 235,  # licon.9 with psd.5a, from Magic's rules
+    "npc.enclose_licon": 100,    # licon.15
+    "npc.width": 270,            # npc.1
+    # li1 and mcon
+    "li1.width": 170,            # li.1
+    "li1.space": 170,            # li.3
+    "li1.enclose_end": 80,       # li.5
+    "li1.area": 56100,           # li.6, nm2
+    "mcon.size": 170,            # ct.1
+    "mcon.space": 190,           # ct.2
+    # metals and vias
+    "met1.width": 140,           # m1.1
+    "met1.space": 140,           # m1.2
+    "met1.enclose_mcon": 30,     # m1.4
+    "met1.enclose_mcon_end": 60,  # m1.5
+    "met1.area": 83000,          # m1.6, nm2
+    "via.size": 150,             # via.1a
+    "via.space": 170,            # via.2
+    "met1.enclose_via": 55,      # via.4a
+    "met1.enclose_via_end": 85,  # via.5a
+    "met2.width": 140,           # m2.1
+    "met2.space": 140,           # m2.2
+    "met2.enclose_via": 55,      # m2.4
+    "met2.enclose_via_end": 85,  # m2.5
+    "met2.area": 67600,          # m2.6, nm2
+    "via2.size": 200,            # via2.1a
+    "via2.space": 200,           # via2.2
+    "met2.enclose_via2": 40,     # via2.4
+    "met2.enclose_via2_end": 85,  # via2.5
+    "met3.width": 300,           # m3.1
+    "met3.space": 300,           # m3.2
+    "met3.enclose_via2": 65,     # m3.4
+    "met3.area": 240000,         # m3.6, nm2
+    "via3.size": 200,            # via3.1
+    "via3.space": 200,           # via3.2
+    "met3.enclose_via3": 60,     # via3.4
+    "met3.enclose_via3_end": 90,  # via3.5
+    "met4.width": 300,           # m4.1
+    "met4.space": 300,           # m4.2
+    "met4.enclose_via3": 65,     # m4.3
+    "met4.area": 240000,         # m4.4a, nm2
+}
+
+
+class LayoutError(ValueError):
+    """A drawing request that the kit's rules cannot honour."""
+
+
+def for_kit(kit):
+    """Return the rule table of a kit, which must be sky130."""
+    if kit != KIT:
+        raise LayoutError(f"unknown kit '{kit}': only {KIT} rules are drawn")
+    return RULES
+
+
+def to_nm(value, name):
+    """Convert a length in um to nm on the manufacturing grid."""
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise LayoutError(f"{name} must be a number in um, got {value!r}")
+    if value != value or value in (float("inf"), float("-inf")):
+        raise LayoutError(f"{name} must be a finite number in um, got {value!r}")
+    nm = round(value * 1000)
+    if abs(nm - value * 1000) > 1e-6 or nm % GRID:
+        raise LayoutError(f"{name} = {value} um is off the {GRID} nm grid")
+    return nm

@@ -1,0 +1,92 @@
+"""Current-source segment and dummy cells"""
+
+from dataclasses import dataclass
+
+import klayout.db as kdb
+
+from .draw import rect
+from .mosfet import check_size, diffusion_end, draw_mosfet
+from .rules import LayoutError, RULES as R
+from .vias import via_stack
+
+ROLES = ("active", "reference", "dummy")
+
+# The VSS rail sits at the bottom of the cell and the bias rail over the gate contact at the top.
+RAIL_VSS = 330
+# The bias rail is 320 nm tall so that a via to met2 fits on it (via.5a).
+RAIL_BIAS = 320
+DIFF_BOTTOM = 450
+
+
+@dataclass
+class SegmentCell:
+    """A drawn segment cell and where its nets can be reached, in its own nm."""
+    cell: kdb.Cell
+    width: int
+    height: int
+    drain_x: int
+    drain_y: int
+    bias_rail: kdb.Box = None
+    vss_rail: kdb.Box = None
+
+
+def pitch(w_nm, l_nm):
+    """Cell size (x, y) of a segment of the given W and L in nm."""
+    length = 2 * diffusion_end() + l_nm
+    # difftap.3 between neighbours, with room for the drain track
+    width = length + 430
+    width += -width % 10
+    return width, w_nm + 1030
+
+
+def draw_segment(layout, name, w, l, role="active"):
+    """Draw one segment cell of nfet_01v8 with the given W and L in um.
+
+    An active segment brings its drain up to met2 at the centre of its drain
+    column. A reference segment ties its drain to the bias rail. A dummy ties
+    gate, drain and source to VSS and has no bias rail.
+    """
+    if role not in ROLES:
+        raise LayoutError(f"segment role must be one of {', '.join(ROLES)}, got {role!r}")
+    w_nm, l_nm = check_size("nfet_01v8", w, l, 1)
+    width, height = pitch(w_nm, l_nm)
+    shift = (width - (2 * diffusion_end() + l_nm)) // 2
+    shift -= shift % 5
+    cell = layout.create_cell(name)
+    device = draw_mosfet(cell, "nfet_01v8", w, l, fingers=1, x=shift, y=DIFF_BOTTOM, contact="top")
+    source, drain, gate = device.source[0], device.drain[0], device.gate
+
+    # implant over the whole cell, so neighbours abut (nsd.2)
+    rect(cell, "nsdm", 0, 0, width, height)
+
+    # source down to the VSS rail
+    vss = rect(cell, "met1", 0, 0, width, RAIL_VSS)
+    mcon_low = (RAIL_VSS - R["mcon.size"]) // 2
+    rect(cell, "li1", source.left, mcon_low, source.right, source.top)
+    rect(cell, "mcon", source.left, mcon_low, source.right, mcon_low + R["mcon.size"])
+
+    drain_x = drain.center().x
+    drain_y = device.diff.center().y
+    drain_y -= drain_y % 5
+    result = SegmentCell(cell, width, height, drain_x, drain_y, vss_rail=vss)
+    if role == "dummy":
+        rect(cell, "li1", drain.left, mcon_low, drain.right, drain.top)
+        rect(cell, "mcon", drain.left, mcon_low, drain.right, mcon_low + R["mcon.size"])
+        rect(cell, "li1", source.left, gate.bottom, gate.right, gate.top)
+        rect(cell, "li1", source.left, source.top - 10, source.right, gate.top)
+        return result
+
+    # gate up to the bias rail
+    centre = gate.center()
+    half = R["mcon.size"] // 2
+    rect(cell, "mcon", centre.x - half, centre.y - half, centre.x + half, centre.y + half)
+    bottom = centre.y - RAIL_BIAS // 2
+    result.bias_rail = rect(cell, "met1", 0, bottom, width, bottom + RAIL_BIAS)
+
+    if role == "active":
+        via_stack(cell, drain_x, drain_y, "li1", "met2")
+    else:
+        pads = via_stack(cell, drain_x, drain_y, "li1", "met1")
+        pad = pads["met1"]
+        rect(cell, "met1", pad.left, pad.bottom, pad.right, result.bias_rail.top)
+    return result
