@@ -1,0 +1,59 @@
+Design review findings
+======================
+
+The plan of dac6 was reviewed before any design work. Each finding below gives the case that failed, how severe it was, what was changed in the plan (or why nothing was), and the test or run that covers it. A covering test marked *not built yet* belongs to a later part and is listed in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The mirror-instead-of-rotate fault changes only the circ2 orbits, but CI placed and signed off only the hex core, so nothing built in CI moved.
+     - high
+     - Every build places all four patterns. The fault runs ``guidearray prove`` over every circ2 orbit and ``guidearray gradient --check`` on the circ2 placement.
+     - Fault ``rotation_drop`` and a test that the clean circ2 placement proves and passes the check (not built yet).
+   * - R2
+     - The gradient faults could only move ``gradient_inl``, a stretch row, which gates nothing, so a planted fault could never be caught.
+     - high
+     - ``guidearray gradient --check`` fails above the specification's 0.05 LSB and is the gate of both gradient faults. The stretch row stays and is printed.
+     - Faults ``rotation_drop`` and ``centroid_swap``, and ``--check`` cases just under and over 0.05 LSB (not built yet).
+   * - R3
+     - At ``ss`` the load is 1,202 ohm, so ``OUTP`` sits at 0.863 V at full scale and the on switch, with its gate at ``VDD``, has at most about 80 mV of saturation margin (2 mV at the fast-transistor, high-resistor crossing).
+     - high
+     - The switch may enter triode at full scale. The segment and the cascode keep 100 mV of margin at every corner and crossing, and the sizing evaluates the kit's resistor at each corner.
+     - The rows ``unit_current`` and ``unit_rout`` at 0.863 V on the extracted ``unit_slice``; the headroom table of the sizing report and the crossings run of the static bench (not built yet).
+   * - R4
+     - The kit's threshold mismatch grows faster than the plain Pelgrom law as W and L shrink. A unit of three narrow segments sized by the law spreads 6.9 %, which gives 72 % INL yield.
+     - high
+     - ``guidearray size`` sizes the segment for the pattern's segment count and takes the unit spread from a Monte Carlo of that many parallel segments, at ``tt`` and at the cold fast corner.
+     - The sizing cross-check Monte Carlo and a test that a narrower segment of the same area spreads more (not built yet).
+   * - R5
+     - About 240 static sweeps at 19 s each with one operating point per code come to about 84 core-minutes, over the 60-minute limit on 2 cores.
+     - high
+     - Benches are budgeted in core-minutes. The static bench sweeps all 64 codes in one DC sweep or one short transient, under 8 s a run. A whole CI run is timed on 2 cores.
+     - The timed CI run on 2 cores and a benchmark of one static run on the extracted core (not built yet).
+   * - R6
+     - Magic lists source and drain in no fixed order, and the cascode source is on the unit net too, so a segment found by its drain net could be missed or the cascode gate could be moved instead.
+     - medium
+     - A segment is a device with its gate on the bias net, one diffusion on a unit net and the other on ``VSS``, in either order. The bench fails unless it finds exactly the pattern's segment count for every unit and for the reference.
+     - A test that offsets one unit of an extracted netlist, and one with source and drain exchanged (not built yet).
+   * - R7
+     - In the hex array about 17 segments share one column near the centre, each with its own drain track, so the tracks set a pitch of about 5.5 um and the core comes to about 15,700 um2 rather than 9,000 um2.
+     - medium
+     - The placer takes the pitch as the larger of the segment cell and the track demand, from the kit's metal pitches, and the sizing report prints both. The area budget was redone.
+     - The ``core_area`` row and a test of the pitch rule where the tracks dominate (not built yet).
+   * - R8
+     - A plain law fitted over 1 to 8 um squares gives A_VT 29 % above the model's value, and the kit has no current-factor term to compare A_beta with, so the planned cross-check could not pass.
+     - medium
+     - The measured spread is compared at each geometry with the kit's full expression, and A_beta with zero within its sampling error. Segment-sized devices are part of the fit.
+     - The tests of ``guidearray mismatch`` (not built yet).
+   * - R9
+     - A 30 % shorter L makes a unit at most 41 % strong, which gives a DNL of about 0.4 LSB, inside the 0.5 LSB bound, so ``dnl_yield`` is expected to miss the L-cut fault.
+     - known weakness
+     - None in the design, which is not made weaker to catch a fault. LVS is the catch, and a miss of the DNL entry is listed with the measured DNL.
+     - Fault ``unit_l_cut`` for LVS and for ``dnl_yield`` (not built yet).

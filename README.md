@@ -1,0 +1,63 @@
+# guidearray
+
+guidearray sizes a matched unit array and chooses its placement so that process gradients and random mismatch do not eat the linearity of a DAC. It is proved on dac6, a 6-bit thermometer-coded current-steering DAC on SKY130 with 1.8 V devices, which is laid out with the `klayout.db` module and signed off after extraction over corners and mismatch.
+
+## The design
+
+A unit of dac6 is 10 uA. It is made of current-source segments in a matched array, and each unit has a switch cell below the array that holds the cascode, the differential nFET switch pair and the driver that makes the complementary gate signals from its drive `D`. The reference segments sit in the array too, diode connected and fed by `IREF`, so the mirror ratio is one.
+
+The first block built is `unit_slice`: one reference orbit of three segments, one unit of three segments, its switch cell, a ring of dummy segments and a p+ guard ring on `VSS`.
+
+| Port | Direction | Function |
+|---|---|---|
+| `VDD` | supply | 1.8 V supply of the driver |
+| `VSS` | supply | ground, substrate and guard ring |
+| `IREF` | input | 10 uA reference current, sunk by the reference segments |
+| `VCAS` | input | cascode gate bias, a pin until the core's bias exists |
+| `D` | input | unit drive, high steers the unit to `OUTP` |
+| `OUTP`, `OUTN` | output | the two sides of the switch pair |
+
+| Cell | Devices (W / L in um) | Netlist |
+|---|---|---|
+| `cs_seg` | `nfet_01v8` 2 / 1, gate on the bias, source on `VSS` | `cells/cs_seg.spice` |
+| `cs_dummy` | the same device with every terminal on `VSS` | `cells/cs_dummy.spice` |
+| `sw_cell` | cascode 4 / 0.5, switches 4 / 0.15 each, inverters 0.42 and 0.84 / 0.15 | `cells/sw_cell.spice` |
+| `unit_slice` | 20 segment cells in a 5 by 4 grid, `sw_cell`, guard ring | `cells/unit_slice.spice` |
+
+The segment size is read from `cells/cs_seg.spice` when the layout is drawn, and `guidearray layout --w W --l L` draws another size. The sizing command will replace 2 by 1 um. The wide devices of the switch cell are drawn as two fingers. The cascode and the switches are wider than the minimum so that at `ss` (1.62 V, 125 C) the cascode keeps its saturation margin while `OUTP` sits at 0.863 V, the full-scale level of the plan.
+
+Its specification rows are held at `tt`, `ss` and `ff` on the extracted netlist (resistance and capacitance), with `IREF` = 10 uA, `D` high and `VCAS` = 1.3 V:
+
+| Row | Figure | Limit |
+|---|---|---|
+| `unit_current` | current into `OUTP` at 0.863 V | 9.5 to 10.5 uA |
+| `unit_rout` | output resistance at `OUTP` from 0.863 V to 1.2 V | at least 20 MOhm |
+| `unit_off` | current into `OUTN`, as a share of the unit current | under 1 % |
+
+## Set-up and use
+
+You need the tools of the machine: `signoff` (the project's sign-off command), ngspice, Magic, Netgen, KLayout, Python 3.11 and the sky130A kit under `$PDK_ROOT`. Everything else is installed into a virtual environment by the Makefile.
+
+To run the main job on a fresh machine (set-up, layouts and the whole sign-off run):
+
+    make signoff
+
+To pass the tests on a fresh machine:
+
+    make test
+
+`make layout` writes the GDS of every signed-off cell to `build/gds/`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that failed is listed in `signoff/pending`, which holds every row, cell and fault of the plan that is not built yet.
+
+CI runs `.ci/run`, which installs into a fresh virtual environment, runs `make test`, draws the layouts from source, runs `signoff run signoff/dac6.toml` whole and prints `signoff/pending`.
+
+## Files
+
+| Folder | Contents |
+|---|---|
+| `guidearray/layout/` | `rules.py` (the kit's rule values), one module per device and one per cell |
+| `cells/` | hand-written SPICE subcircuits of the cells |
+| `benches/` | ngspice decks that signoff runs |
+| `signoff/` | `dac6.toml`, the locked `dac6.limits.toml` and `pending` |
+| `spec/` | the locked stress gradient |
+| `doc/` | the design review table |
+| `tests/` | tests, with `cases/`, `fixtures/` and `faults/` |
