@@ -4,18 +4,21 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import mismatch
-from .layout.build import CELLS, segment_size, write
+from . import mismatch, sizing, sizing_report
+from .layout.build import CELLS, write
 from .layout.rules import LayoutError
 from .spice import SpiceError
 
+ERRORS = (LayoutError, SpiceError, mismatch.MismatchError, sizing.SizingError, OSError)
+
 
 def layout_command(args):
-    w, l = segment_size(args.segment)
-    if args.w is not None:
-        w = args.w
-    if args.l is not None:
-        l = args.l
+    if (args.w is None) != (args.l is None):
+        raise LayoutError("give both --w and --l, or neither to take the size from the sizing")
+    if args.w is None:
+        _, w, l = sizing.load(args.sizing)
+    else:
+        w, l = args.w, args.l
     for name in args.cells or CELLS:
         path = write(name, w, l, args.out)
         print(f"layout {name}: {path} (segment W = {w} um, L = {l} um)")
@@ -28,15 +31,26 @@ def mismatch_command(args):
     print(f"mismatch {args.device}: wrote {path}")
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="guidearray")
-    commands = parser.add_subparsers(dest="command", required=True)
+def size_command(args):
+    iunit = sizing.parse_current(args.iunit)
+    result = sizing.size(args.bits, iunit, args.inl_yield, args.vout_max, args.pattern, args.fit,
+                         run_root=args.run_root, cache_root=args.cache)
+    path = sizing.write(result, args.out)
+    written = sizing_report.write_all(result, args.iunit, args.report, args.cells_out or args.out)
+    for item in [path] + written:
+        print(f"size: wrote {item}")
+
+
+def parser():
+    top = argparse.ArgumentParser(prog="guidearray")
+    commands = top.add_subparsers(dest="command", required=True)
+
     draw = commands.add_parser("layout", help="write the GDS of the drawn cells")
     draw.add_argument("cells", nargs="*", help=f"cells to draw (default: {' '.join(CELLS)})")
     draw.add_argument("--out", default="build/gds")
-    draw.add_argument("--segment", default="cells/cs_seg.spice", help="segment netlist giving W and L")
-    draw.add_argument("--w", type=float, help="segment W in um, instead of the netlist's")
-    draw.add_argument("--l", type=float, help="segment L in um, instead of the netlist's")
+    draw.add_argument("--sizing", default="build/sizing/dac6.json", help="sizing that gives the segment's W and L")
+    draw.add_argument("--w", type=float, help="segment W in um, instead of the sizing's")
+    draw.add_argument("--l", type=float, help="segment L in um, instead of the sizing's")
     draw.set_defaults(run=layout_command)
 
     fit = commands.add_parser("mismatch", help="fit the mismatch of a device from the kit's Monte Carlo models")
@@ -46,10 +60,28 @@ def main(argv=None):
     fit.add_argument("--out", default="build/mismatch")
     fit.add_argument("--run-root", default="build/run", help="folder of the ngspice jobs")
     fit.set_defaults(run=mismatch_command)
-    args = parser.parse_args(argv)
+
+    size = commands.add_parser("size", help="size the segment for an INL yield")
+    size.add_argument("--bits", type=int, required=True)
+    size.add_argument("--iunit", required=True, help="unit current, for example 10u")
+    size.add_argument("--inl-yield", type=float, required=True)
+    size.add_argument("--vout-max", type=float, required=True, help="largest drop of an output below VDD, in V")
+    size.add_argument("--pattern", required=True, help=f"one of {', '.join(sizing.SEGMENTS)}")
+    size.add_argument("--fit", default="build/mismatch/nfet_01v8.json")
+    size.add_argument("--out", default="build/sizing")
+    size.add_argument("--report", default="doc/sizing.md")
+    size.add_argument("--cells-out", help="folder of the segment netlists (default: --out)")
+    size.add_argument("--cache", default="build/gmid", help="folder of the gm/ID tables")
+    size.add_argument("--run-root", default="build/run", help="folder of the ngspice jobs")
+    size.set_defaults(run=size_command)
+    return top
+
+
+def main(argv=None):
+    args = parser().parse_args(argv)
     try:
         args.run(args)
-    except (LayoutError, SpiceError, mismatch.MismatchError, OSError) as error:
+    except ERRORS as error:
         print(f"guidearray {args.command}: {error}", file=sys.stderr)
         return 1
     return 0

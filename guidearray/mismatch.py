@@ -143,11 +143,40 @@ def law(fit, w, l):
     return fit["A"] / math.sqrt(w * l) * w ** -fit["width_exponent"] * l ** -fit["length_exponent"]
 
 
+def grid_value(model, key, w, l):
+    """Interpolate a per-geometry figure bilinearly in log W and log L over the fitted grid."""
+    rows = model["geometries"]
+    widths = sorted({row["w_um"] for row in rows})
+    lengths = sorted({row["l_um"] for row in rows})
+    values = {(row["w_um"], row["l_um"]): row[key] for row in rows}
+    if len(values) != len(widths) * len(lengths) or len(widths) < 2 or len(lengths) < 2:
+        raise MismatchError("the fitted geometries do not form a full grid of widths and lengths")
+    if not (widths[0] <= w <= widths[-1] and lengths[0] <= l <= lengths[-1]):
+        raise MismatchError(f"W = {w} um, L = {l} um lies outside the fitted geometries "
+                            f"({widths[0]} to {widths[-1]} um by {lengths[0]} to {lengths[-1]} um)")
+
+    def bracket(axis, value):
+        upper = min(max(1, np.searchsorted(axis, value)), len(axis) - 1)
+        lower = upper - 1
+        share = (math.log(value) - math.log(axis[lower])) / (math.log(axis[upper]) - math.log(axis[lower]))
+        return lower, upper, share
+
+    w0, w1, a = bracket(widths, w)
+    l0, l1, b = bracket(lengths, l)
+    corners = [values[(widths[i], lengths[j])] for i, j in ((w0, l0), (w1, l0), (w0, l1), (w1, l1))]
+    return (1 - a) * (1 - b) * corners[0] + a * (1 - b) * corners[1] + (1 - a) * b * corners[2] + a * b * corners[3]
+
+
 def predict_current_spread(model, w, l, gm_id):
-    """Relative current spread of one device of W by L at a given gm/ID (1/V)."""
-    sigma_vt = law(model["vt_fit"], w, l) * 1e-3
-    sigma_beta = law(model["beta_fit"], w, l) / 100
-    rho = model["correlation_dvt_dbeta"]
+    """Relative current spread of one device of W by L at a given gm/ID (1/V).
+
+    The spreads of VT and beta and their correlation are taken from the
+    measured geometries, interpolated in log W and log L, because the kit's
+    width and length factors do not follow one power law closely enough.
+    """
+    sigma_vt = math.exp(grid_value(model, "log_sigma_vt", w, l))
+    sigma_beta = math.exp(grid_value(model, "log_sigma_beta", w, l))
+    rho = grid_value(model, "correlation_dvt_dbeta", w, l)
     variance = (gm_id * sigma_vt) ** 2 + sigma_beta ** 2 - 2 * rho * gm_id * sigma_vt * sigma_beta
     return math.sqrt(max(variance, 0.0))
 
@@ -185,6 +214,8 @@ def measure(device="nfet_01v8", runs=40, seed=7, geometries=None, run_root="buil
                 samples[f"beta_{side}"].append(beta)
         row = {"w_um": w, "l_um": l}
         row.update(pair_statistics(**samples))
+        row["log_sigma_vt"] = math.log(row["sigma_dvt_mV"] * 1e-3 / math.sqrt(2))
+        row["log_sigma_beta"] = math.log(row["sigma_dbeta_pct"] / 100 / math.sqrt(2))
         row["samples"] = samples
         rows.append(row)
 
@@ -239,6 +270,9 @@ def load(path):
         result = json.loads(path.read_text())
         for key in ("device", "vt_fit", "beta_fit", "correlation_dvt_dbeta", "geometries"):
             result[key]
+        for row in result["geometries"]:
+            for key in ("w_um", "l_um", "log_sigma_vt", "log_sigma_beta", "correlation_dvt_dbeta"):
+                float(row[key])
         for fit in (result["vt_fit"], result["beta_fit"]):
             for key in ("A", "width_exponent", "length_exponent"):
                 float(fit[key])

@@ -11,7 +11,6 @@ DONE = "guidearray-job-done"
 SPICEINIT = """set ngbehavior=hsa
 set ng_nomodcheck
 set num_threads=1
-set rndseed={seed}
 """
 
 
@@ -96,8 +95,11 @@ def run(folder, deck, seed=1, label=None, quiet=False):
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
-    (folder / ".spiceinit").write_text(SPICEINIT.format(seed=int(seed)))
-    (folder / "deck.sp").write_text(deck)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+
+    # the seed goes in as an option after the title, because rndseed in .spiceinit is not applied
+    title, _, body = deck.partition("\n")
+    (folder / "deck.sp").write_text(f"{title}\n.option seed={int(seed)}\n{body}")
     label = label or folder.name
     env = dict(os.environ, OMP_NUM_THREADS="1", HOME=str(folder))
 

@@ -12,6 +12,7 @@ from guidearray.layout.rules import LayoutError
 from guidearray.layout.segment import draw_segment
 from guidearray.layout.sw_cell import PORTS as SWITCH_PORTS
 from guidearray.layout.unit_slice import PLAN, PORTS as SLICE_PORTS
+from guidearray.sizing_report import segment_netlists
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -43,8 +44,15 @@ def labels(cell):
 
 # segment size from the netlist
 
-def test_segment_size_read_from_netlist():
-    assert segment_size(ROOT / "cells" / "cs_seg.spice") == (2.0, 1.0)
+@pytest.mark.parametrize("w, l", [(0.42, 1.0), (2.0, 0.5)])
+def test_segment_size_read_from_written_netlist(tmp_path, w, l):
+    path = tmp_path / "cs_seg.spice"
+    path.write_text(segment_netlists(w, l)["cs_seg.spice"])
+    assert segment_size(path) == (w, l)
+
+
+def test_committed_segment_netlists_agree():
+    assert segment_size(ROOT / "cells" / "cs_seg.spice") == segment_size(ROOT / "cells" / "cs_dummy.spice")
 
 
 @pytest.mark.parametrize("case, message", [
@@ -109,17 +117,36 @@ def test_slice_takes_another_segment_size():
 # command line
 
 def test_layout_command_writes_gds(tmp_path, capsys):
-    assert main(["layout", "sw_cell", "--out", str(tmp_path)]) == 0
+    assert main(["layout", "sw_cell", "--w", "2", "--l", "1", "--out", str(tmp_path)]) == 0
     assert (tmp_path / "sw_cell.gds").stat().st_size > 0
     assert "sw_cell" in capsys.readouterr().out
 
 
+def test_layout_takes_size_from_sizing(tmp_path, capsys):
+    assert main(["layout", "unit_slice", "--sizing", str(CASES / "sizing_w1_l05.json"), "--out", str(tmp_path)]) == 0
+    assert "W = 1.0 um, L = 0.5 um" in capsys.readouterr().out
+    layout = kdb.Layout()
+    layout.read(str(tmp_path / "unit_slice.gds"))
+    assert gate_sizes(layout.top_cell()).count((500, 1000)) == sum(len(row) for row in PLAN)
+
+
+@pytest.mark.parametrize("arguments, message", [
+    (["--sizing", "nosuch.json"], "no sizing"),
+    (["--sizing", str(CASES / "sizing_garbled.json")], "not a sizing"),
+    (["--w", "2"], "both --w and --l"),
+])
+def test_layout_without_a_size_exits_with_one_line(tmp_path, capsys, arguments, message):
+    assert main(["layout", "unit_slice", "--out", str(tmp_path)] + arguments) == 1
+    error = capsys.readouterr().err.strip()
+    assert message in error and len(error.splitlines()) == 1
+
+
 def test_unknown_cell_exits_with_one_line(tmp_path, capsys):
-    assert main(["layout", "nocell", "--out", str(tmp_path)]) == 1
+    assert main(["layout", "nocell", "--w", "2", "--l", "1", "--out", str(tmp_path)]) == 1
     error = capsys.readouterr().err.strip()
     assert "nocell" in error and len(error.splitlines()) == 1
 
 
 def test_narrow_segment_exits_with_one_line(tmp_path, capsys):
-    assert main(["layout", "unit_slice", "--w", "0.3", "--out", str(tmp_path)]) == 1
+    assert main(["layout", "unit_slice", "--w", "0.3", "--l", "1", "--out", str(tmp_path)]) == 1
     assert "difftap.2" in capsys.readouterr().err
