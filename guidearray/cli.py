@@ -34,7 +34,8 @@ def mismatch_command(args):
 def size_command(args):
     iunit = sizing.parse_current(args.iunit)
     result = sizing.size(args.bits, iunit, args.inl_yield, args.vout_max, args.pattern, args.fit,
-                         run_root=args.run_root, cache_root=args.cache)
+                         run_root=args.run_root, cache_root=args.cache, check_units=args.check_units,
+                         trials=args.trials)
     path = sizing.write(result, args.out)
     written = sizing_report.write_all(result, args.iunit, args.report, args.cells_out or args.out)
     for item in [path] + written:
@@ -72,6 +73,8 @@ def parser():
     size.add_argument("--report", default="doc/sizing.md")
     size.add_argument("--cells-out", help="folder of the segment netlists (default: --out)")
     size.add_argument("--cache", default="build/gmid", help="folder of the gm/ID tables")
+    size.add_argument("--trials", type=int, default=sizing.YIELD_TRIALS, help="arrays drawn for the yield")
+    size.add_argument("--check-units", type=int, default=sizing.CHECK_UNITS, help="units of the Monte Carlo check")
     size.add_argument("--run-root", default="build/run", help="folder of the ngspice jobs")
     size.set_defaults(run=size_command)
     return top

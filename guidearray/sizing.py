@@ -265,7 +265,7 @@ def predicted_unit_spread(fit, w, l, gm_id, segments):
 
 
 def size(bits, iunit, inl_yield, vout_max, pattern, fit_path, cells="cells", run_root="build/run",
-         cache_root="build/gmid", check_units=CHECK_UNITS, quiet=False):
+         cache_root="build/gmid", check_units=CHECK_UNITS, trials=YIELD_TRIALS, quiet=False):
     check_request(bits, iunit, inl_yield, vout_max, pattern)
     fit = mismatch.load(fit_path)
     if fit["device"] != DEVICE:
@@ -275,7 +275,11 @@ def size(bits, iunit, inl_yield, vout_max, pattern, fit_path, cells="cells", run
     say = (lambda message: None) if quiet else (lambda message: print(message, flush=True))
 
     # unit spread for the yield
-    draws = unit_draws(bits)
+    if not (isinstance(trials, int) and trials >= 100):
+        raise SizingError(f"--trials must be at least 100, not {trials!r}")
+    if not (isinstance(check_units, int) and check_units >= 2):
+        raise SizingError(f"--check-units must be at least 2, not {check_units!r}")
+    draws = unit_draws(bits, trials)
     sigma_target = sigma_for_yield(inl_yield, draws)
     say(f"size: unit spread {sigma_target * 100:.2f} % gives an INL yield of {inl_yield} at {bits} bits")
 
@@ -341,7 +345,7 @@ def size(bits, iunit, inl_yield, vout_max, pattern, fit_path, cells="cells", run
         "segment_current_A": segment_current,
         "sigma_u_target_pct": sigma_target * 100,
         "sigma_u_closed_form_pct": closed_form_sigma(inl_yield, bits) * 100,
-        "yield_trials": YIELD_TRIALS,
+        "yield_trials": trials,
         "segment": {"w_um": w, "l_um": l, "cell_nm": [width_nm, height_nm]},
         "vcas_V": VCAS,
         "current_error_limit_pct": CURRENT_ERROR_PCT,
