@@ -4,7 +4,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import mismatch, sizing, sizing_report
+from . import mismatch, plots, sizing, sizing_report
 from .layout.build import CELLS, write
 from .layout.rules import LayoutError
 from .spice import SpiceError
@@ -27,8 +27,9 @@ def layout_command(args):
 def mismatch_command(args):
     result = mismatch.measure(args.device, args.runs, args.seed, run_root=args.run_root)
     path = mismatch.write(result, Path(args.out) / f"{args.device}.json")
+    picture = plots.mismatch_plot(result, Path(args.out) / f"{args.device}.png")
     print(mismatch.table(result))
-    print(f"mismatch {args.device}: wrote {path}")
+    print(f"mismatch {args.device}: wrote {path} and {picture}")
 
 
 def size_command(args):
@@ -38,6 +39,7 @@ def size_command(args):
                          trials=args.trials)
     path = sizing.write(result, args.out)
     written = sizing_report.write_all(result, args.iunit, args.report, args.cells_out or args.out)
+    written.append(plots.sizing_plot(result, Path(args.out) / "candidates.png"))
     for item in [path] + written:
         print(f"size: wrote {item}")
 

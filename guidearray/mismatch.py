@@ -294,11 +294,11 @@ def table(result):
     vt, beta = result["vt_fit"], result["beta_fit"]
     lines.append(
         f"A_VT = {vt['A']:.3f} +- {vt['A_error']:.3f} mV um at 1 um by 1 um, "
-        f"times W^-{vt['width_exponent']:.3f} L^-{vt['length_exponent']:.3f} (single device)"
+        f"times W^{-vt['width_exponent']:.3f} L^{-vt['length_exponent']:.3f} (single device)"
     )
     lines.append(
         f"A_beta = {beta['A']:.3f} +- {beta['A_error']:.3f} % um, "
-        f"times W^-{beta['width_exponent']:.3f} L^-{beta['length_exponent']:.3f}; "
+        f"times W^{-beta['width_exponent']:.3f} L^{-beta['length_exponent']:.3f}; "
         f"plain law {result['A_beta_plain_pct_um']:.3f} +- {result['A_beta_plain_error']:.3f} % um"
     )
     lines.append(f"correlation of dVT and dbeta/beta: {result['correlation_dvt_dbeta']:+.2f}")

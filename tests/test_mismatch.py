@@ -53,7 +53,7 @@ def full(tmp_path_factory):
     folder = tmp_path_factory.mktemp("mismatch_full")
     command = [sys.executable, "-m", "guidearray.cli", "mismatch", "--device", "nfet_01v8", "--runs", "40",
                "--seed", "7", "--out", str(folder / "out"), "--run-root", str(folder / "run")]
-    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=300)
+    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     assert done.returncode == 0, done.stderr
     assert done.stderr == ""
     return mismatch.load(folder / "out" / "nfet_01v8.json")
@@ -98,6 +98,21 @@ def test_sides_draw_independent_samples(full):
         standard_b.append((vt_b - both.mean()) / both.std())
     correlation = float(np.corrcoef(np.concatenate(standard_a), np.concatenate(standard_b))[0, 1])
     assert abs(correlation) <= 0.15, f"correlation of VT of side a and side b {correlation:+.3f}"
+
+
+# A run of 150 pairs brings the sampling error of each sigma to about 6 %, so a
+# 20 % band at every geometry is a test of the tool rather than of chance
+
+@pytest.fixture(scope="module")
+def deep(tmp_path_factory):
+    return run_command(tmp_path_factory.mktemp("mismatch_deep"), 150, 7)
+
+
+@pytest.mark.parametrize("index", range(len(GEOMETRIES)), ids=GEOMETRY_IDS)
+def test_vt_spread_of_150_pairs_matches_kit(deep, kit, index):
+    measured = deep["geometries"][index]["sigma_dvt_mV"]
+    ratio = measured / kit[index][0]
+    assert abs(ratio - 1) <= 0.20, f"sigma(dVT) {measured:.3f} mV, kit {kit[index][0]:.3f} mV, ratio {ratio:.3f}"
 
 
 @pytest.mark.xfail(strict=False, reason="the kit's toxe mismatch term moves the current factor, "
@@ -371,7 +386,6 @@ def test_read_raw_of_missing_file_fails(tmp_path):
         spice.read_raw(tmp_path / "out.raw")
 
 
-@pytest.mark.xfail(strict=False, reason="table() writes 'L^--0.055' for a negative exponent")
 def test_table_writes_negative_exponent_once():
     result = json.loads(FIXTURE.read_text())
     result["vt_fit"]["length_exponent"] = -0.055

@@ -1,0 +1,58 @@
+"""Plots of the mismatch fit and the sizing"""
+
+import math
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+from . import mismatch  # noqa: E402
+
+
+def mismatch_plot(result, path):
+    """Pair spread of VT against 1/sqrt(WL), one marker per width, with the fitted law."""
+    figure, axis = plt.subplots(figsize=(6, 4.2))
+    widths = sorted({row["w_um"] for row in result["geometries"]})
+    for w in widths:
+        rows = [row for row in result["geometries"] if row["w_um"] == w]
+        x = [1 / math.sqrt(row["w_um"] * row["l_um"]) for row in rows]
+        axis.plot(x, [row["sigma_dvt_mV"] for row in rows], "o", label=f"W = {w:g} um, measured")
+        axis.plot(x, [mismatch.law(result["vt_fit"], row["w_um"], row["l_um"]) * math.sqrt(2) for row in rows],
+                  "x", color=axis.lines[-1].get_color())
+    axis.set_xlabel("1 / sqrt(W L) (1/um)")
+    axis.set_ylabel("sigma of dVT of a pair (mV)")
+    axis.set_title(f"{result['device']}, {result['runs']} pairs per geometry (x: power-law fit)")
+    axis.grid(True, alpha=0.3)
+    axis.legend(fontsize=8)
+    figure.tight_layout()
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(path, dpi=110)
+    plt.close(figure)
+    return Path(path)
+
+
+def sizing_plot(result, path):
+    """Worst predicted unit spread of every candidate against its gate area."""
+    figure, axis = plt.subplots(figsize=(6, 4.2))
+    rows = result["candidates"]
+    for fits, style, label in ((True, "o", "meets every limit"), (False, "x", "misses a limit")):
+        chosen = [row for row in rows if row["fits"] == fits]
+        axis.plot([row["w_um"] * row["l_um"] for row in chosen], [row["worst_sigma_u_pct"] for row in chosen],
+                  style, label=label, alpha=0.7)
+    segment = result["segment"]
+    axis.plot([segment["w_um"] * segment["l_um"]], [result["chosen"]["worst_sigma_u_pct"]], "*", markersize=14,
+              label=f"chosen, W = {segment['w_um']:g} um, L = {segment['l_um']:g} um")
+    axis.axhline(result["sigma_u_target_pct"], linestyle="--", color="grey", label="unit spread for the yield")
+    axis.set_xscale("log")
+    axis.set_yscale("log")
+    axis.set_xlabel("gate area of a segment (um2)")
+    axis.set_ylabel("worst predicted unit spread (%)")
+    axis.grid(True, which="both", alpha=0.3)
+    axis.legend(fontsize=8)
+    figure.tight_layout()
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(path, dpi=110)
+    plt.close(figure)
+    return Path(path)
