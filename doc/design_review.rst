@@ -26,12 +26,12 @@ The plan of dac6 was reviewed before any design work. Each finding below gives t
      - At ``ss`` the load is 1,202 ohm, so ``OUTP`` sits at 0.863 V at full scale and the on switch, with its gate at ``VDD``, has at most about 80 mV of saturation margin (2 mV at the fast-transistor, high-resistor crossing).
      - high
      - The switch may enter triode at full scale. The segment and the cascode keep 100 mV of margin at every corner and crossing, and the sizing evaluates the kit's resistor at each corner.
-     - The rows ``unit_current`` and ``unit_rout`` at 0.863 V on the extracted ``unit_slice``; the headroom table of the sizing report and the crossings run of the static bench (not built yet).
+     - The rows ``unit_current`` and ``unit_rout`` at 0.863 V on the extracted ``unit_slice``, the headroom table of the sizing report at every corner and crossing, and the crossings run of the static bench (not built yet).
    * - R4
      - The kit's threshold mismatch grows faster than the plain Pelgrom law as W and L shrink. A unit of three narrow segments sized by the law spreads 6.9 %, which gives 72 % INL yield.
      - high
      - ``guidearray size`` sizes the segment for the pattern's segment count and takes the unit spread from a Monte Carlo of that many parallel segments, at ``tt`` and at the cold fast corner.
-     - The sizing cross-check Monte Carlo and a test that a narrower segment of the same area spreads more (not built yet).
+     - The Monte Carlo check of the sizing report at ``tt`` and at ``ff`` (-40 C), and the test in ``tests/test_sizing.py`` that a narrower segment of the same area is predicted to spread more.
    * - R5
      - About 240 static sweeps at 19 s each with one operating point per code come to about 84 core-minutes, over the 60-minute limit on 2 cores.
      - high
@@ -50,8 +50,8 @@ The plan of dac6 was reviewed before any design work. Each finding below gives t
    * - R8
      - A plain law fitted over 1 to 8 um squares gives A_VT 29 % above the model's value, and the kit has no current-factor term to compare A_beta with, so the planned cross-check could not pass.
      - medium
-     - The measured spread is compared at each geometry with the kit's full expression, and A_beta with zero within its sampling error. Segment-sized devices are part of the fit.
-     - The tests of ``guidearray mismatch`` (not built yet).
+     - The measured spread is compared at each geometry with the kit's full expression, every mismatch term of the model text propagated at one sigma through the same extraction. Segment-sized devices are part of the fit. The kit's ``toxe`` term moves the current factor, so A_beta is about 1.5 % um and not zero. That comparison is kept as a listed miss, and the current-factor spread is compared with the kit's propagated expression instead.
+     - The tests of ``guidearray mismatch`` in ``tests/test_mismatch.py``.
    * - R9
      - A 30 % shorter L makes a unit at most 41 % strong, which gives a DNL of about 0.4 LSB, inside the 0.5 LSB bound, so ``dnl_yield`` is expected to miss the L-cut fault.
      - known weakness

@@ -19,12 +19,12 @@ The first block built is `unit_slice`: one reference orbit of three segments, on
 
 | Cell | Devices (W / L in um) | Netlist |
 |---|---|---|
-| `cs_seg` | `nfet_01v8` 2 / 1, gate on the bias, source on `VSS` | `cells/cs_seg.spice` |
-| `cs_dummy` | the same device with every terminal on `VSS` | `cells/cs_dummy.spice` |
+| `cs_seg` | `nfet_01v8` 0.75 / 1.5, gate on the bias, source on `VSS` | `cells/cs_seg.spice` (written by `guidearray size`) |
+| `cs_dummy` | the same device with every terminal on `VSS` | `cells/cs_dummy.spice` (written by `guidearray size`) |
 | `sw_cell` | cascode 4 / 0.5, switches 4 / 0.15 each, inverters 0.42 and 0.84 / 0.15 | `cells/sw_cell.spice` |
 | `unit_slice` | 20 segment cells in a 5 by 4 grid, `sw_cell`, guard ring | `cells/unit_slice.spice` |
 
-The segment size is read from `cells/cs_seg.spice` when the layout is drawn, and `guidearray layout --w W --l L` draws another size. The sizing command will replace 2 by 1 um. The wide devices of the switch cell are drawn as two fingers. The cascode and the switches are wider than the minimum so that at `ss` (1.62 V, 125 C) the cascode keeps its saturation margin while `OUTP` sits at 0.863 V, the full-scale level of the plan.
+The segment size comes from the sizing. `guidearray layout` reads it from `build/sizing/dac6.json`, and `guidearray layout --w W --l L` draws another size. The wide devices of the switch cell are drawn as two fingers. The cascode and the switches are wider than the minimum so that at `ss` (1.62 V, 125 C) the cascode keeps its saturation margin while `OUTP` sits at 0.863 V, the full-scale level of the plan.
 
 Its specification rows are held at `tt`, `ss` and `ff` on the extracted netlist (resistance and capacitance), with `IREF` = 10 uA, `D` high and `VCAS` = 1.3 V:
 
@@ -34,11 +34,22 @@ Its specification rows are held at `tt`, `ss` and `ff` on the extracted netlist 
 | `unit_rout` | output resistance at `OUTP` from 0.863 V to 1.2 V | at least 20 MOhm |
 | `unit_off` | current into `OUTN`, as a share of the unit current | under 1 % |
 
+## Sizing
+
+The segment is sized from the kit's own mismatch models in two steps, which the Makefile runs before the layout:
+
+| Command | Writes |
+|---|---|
+| `guidearray mismatch --device nfet_01v8 --runs 40 --seed 7` | `build/mismatch/nfet_01v8.json` and a plot of the fit |
+| `guidearray size --bits 6 --iunit 10u --inl-yield 0.99 --vout-max 1.0 --pattern hex` | `build/sizing/dac6.json`, the sizing report `doc/sizing.md`, the segment netlists and a plot of the candidates |
+
+`guidearray mismatch` places the requested number of device pairs of 16 geometries (W 0.42 to 4 um, L 0.5 to 4 um) in one ngspice netlist with the kit's mismatch models and extracts the threshold and current factor of every device from two gate voltages in saturation. `guidearray size` finds the unit spread that gives the requested INL yield by a Monte Carlo of the unit errors, then picks the smallest segment that meets it at every corner and crossing with 100 mV of saturation margin on the segment and the cascode. The sizing report gives the figures and the runs that made them. The build writes the report to `build/sizing/` and signoff compares it, and the segment netlists, with the committed copies. After a change that moves them, `make accept-sizing` copies the new ones into place.
+
 ## Set-up and use
 
 You need the tools of the machine: `signoff` (the project's sign-off command), ngspice, Magic, Netgen, KLayout, Python 3.11 and the sky130A kit under `$PDK_ROOT`. Everything else is installed into a virtual environment by the Makefile.
 
-To run the main job on a fresh machine (set-up, layouts and the whole sign-off run):
+To run the main job on a fresh machine (set-up, mismatch fit, sizing, layouts and the whole sign-off run):
 
     make signoff
 
@@ -54,10 +65,11 @@ CI runs `.ci/run`, which installs into a fresh virtual environment, runs `make t
 
 | Folder | Contents |
 |---|---|
+| `guidearray/` | `cli.py`, `mismatch.py`, `sizing.py` and its report, `spice.py` (the ngspice jobs of the tool's own studies), `plots.py` |
 | `guidearray/layout/` | `rules.py` (the kit's rule values), one module per device and one per cell |
 | `cells/` | hand-written SPICE subcircuits of the cells |
 | `benches/` | ngspice decks that signoff runs |
 | `signoff/` | `dac6.toml`, the locked `dac6.limits.toml` and `pending` |
 | `spec/` | the locked stress gradient |
-| `doc/` | the design review table |
+| `doc/` | the sizing report, the `unit_slice` results and the design review table |
 | `tests/` | tests, with `cases/`, `fixtures/` and `faults/` |
