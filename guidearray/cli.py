@@ -1,15 +1,21 @@
 """guidearray command line"""
 
 import argparse
+import json
 import sys
 from pathlib import Path
 
-from . import mismatch, plots, sizing, sizing_report
+from . import gradient, mismatch, patterns, plots, sizing, sizing_report
 from .layout.build import CELLS, write
 from .layout.rules import LayoutError
 from .spice import SpiceError
 
-ERRORS = (LayoutError, SpiceError, mismatch.MismatchError, sizing.SizingError, OSError)
+class CommandError(Exception):
+    pass
+
+
+ERRORS = (CommandError, LayoutError, SpiceError, mismatch.MismatchError, sizing.SizingError, patterns.PlacementError,
+          gradient.GradientError, OSError)
 
 
 def layout_command(args):
@@ -42,6 +48,48 @@ def size_command(args):
     written.append(plots.sizing_plot(result, Path(args.out) / "candidates.png"))
     for item in [path] + written:
         print(f"size: wrote {item}")
+
+
+def place_command(args):
+    result, _, _ = sizing.load(args.sizing)
+    cell = result["segment"].get("cell_nm")
+    if not (isinstance(cell, list) and len(cell) == 2):
+        raise sizing.SizingError(f"{args.sizing}: no segment cell size")
+    placement = patterns.place(args.pattern, args.units, args.dummies, cell)
+    path = patterns.write(placement, args.out)
+    picture = plots.placement_map(placement, Path(args.out) / f"{args.pattern}.png")
+    source = placement["pitch_source"]
+    print(f"place {args.pattern}: {args.units} units of {placement['segments_per_unit']} segments, "
+          f"pitch {placement['pitch_nm'][0]} by {placement['pitch_nm'][1]} nm "
+          f"(cell {source['cell_nm'][0]} nm, {source['tracks_per_column']} drain tracks need {source['track_pitch_nm']} nm)")
+    print(f"place {args.pattern}: wrote {path} and {picture}")
+
+
+def gradient_command(args):
+    gm_id = args.gm_id if args.gm_id is not None else gradient.gm_id_from_sizing(args.sizing)
+    result = gradient.run(args.placement, args.coeffs, gm_id, args.order)
+    print(gradient.table(result))
+    if args.json:
+        Path(args.json).parent.mkdir(parents=True, exist_ok=True)
+        Path(args.json).write_text(json.dumps(result, indent=1) + "\n")
+        print(f"gradient: wrote {args.json}")
+    if args.check and result["inl_lsb"] > gradient.INL_LIMIT:
+        raise gradient.GradientError(f"systematic INL {result['inl_lsb']:.4f} LSB of {result['pattern']} is above "
+                                     f"{gradient.INL_LIMIT} LSB")
+    if args.check:
+        print(f"gradient: systematic INL {result['inl_lsb']:.4f} LSB is within {gradient.INL_LIMIT} LSB")
+
+
+def prove_command(args):
+    # sympy is loaded only for the proofs
+    from . import proof
+
+    try:
+        proved = proof.prove(args.placement)
+    except proof.ProofError as error:
+        raise CommandError(str(error)) from None
+    if not proved:
+        raise CommandError("not every claim was proved")
 
 
 def parser():
@@ -79,6 +127,29 @@ def parser():
     size.add_argument("--check-units", type=int, default=sizing.CHECK_UNITS, help="units of the Monte Carlo check")
     size.add_argument("--run-root", default="build/run", help="folder of the ngspice jobs")
     size.set_defaults(run=size_command)
+
+    placer = commands.add_parser("place", help="place the units in a pattern")
+    placer.add_argument("--units", type=int, default=63)
+    placer.add_argument("--pattern", required=True, help=f"one of {', '.join(patterns.PATTERNS)}")
+    placer.add_argument("--dummies", type=int, default=1, help="rings of dummy segments")
+    placer.add_argument("--sizing", default="build/sizing/dac6.json", help="sizing that gives the segment cell")
+    placer.add_argument("--out", default="build/placement")
+    placer.set_defaults(run=place_command)
+
+    study = commands.add_parser("gradient", help="systematic error of a placement under a gradient")
+    study.add_argument("--placement", required=True)
+    study.add_argument("--coeffs", required=True, help="gradient file, as spec/gradient_stress.json")
+    study.add_argument("--order", type=int, help="keep the terms up to this order")
+    study.add_argument("--gm-id", type=float, help="gm/ID of the segment in 1/V (default: the sizing's at tt)")
+    study.add_argument("--sizing", default="build/sizing/dac6.json")
+    study.add_argument("--json", help="write the result here")
+    study.add_argument("--check", action="store_true",
+                       help=f"exit non-zero when the systematic INL is above {gradient.INL_LIMIT} LSB")
+    study.set_defaults(run=gradient_command)
+
+    prover = commands.add_parser("prove", help="prove the cancellation claims with sympy")
+    prover.add_argument("--placement", help="also check every orbit of this placement file")
+    prover.set_defaults(run=prove_command)
     return top
 
 

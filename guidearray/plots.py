@@ -56,3 +56,38 @@ def sizing_plot(result, path):
     figure.savefig(path, dpi=110)
     plt.close(figure)
     return Path(path)
+
+
+def placement_map(placement, path):
+    """Slots of a placement, units coloured by their place in the switching sequence."""
+    rank = {unit: index for index, unit in enumerate(placement["sequence"])}
+    slots = placement["slots"]
+    figure, axis = plt.subplots(figsize=(7, 7))
+    size = 4000 / max(len(slots), 1) ** 0.5
+    dummies = [slot for slot in slots if slot["role"] == "dummy"]
+    axis.scatter([slot["x_nm"] / 1000 for slot in dummies], [slot["y_nm"] / 1000 for slot in dummies],
+                 s=size, marker="s", color="lightgrey", label="dummy")
+    active = [slot for slot in slots if slot["role"] == "active"]
+    points = axis.scatter([slot["x_nm"] / 1000 for slot in active], [slot["y_nm"] / 1000 for slot in active],
+                          s=size, marker="s", c=[rank[slot["unit"]] for slot in active], cmap="viridis")
+    for slot in active:
+        axis.annotate(str(rank[slot["unit"]]), (slot["x_nm"] / 1000, slot["y_nm"] / 1000), ha="center", va="center",
+                      fontsize=5, color="white")
+    reference = [slot for slot in slots if slot["role"] == "reference"]
+    axis.scatter([slot["x_nm"] / 1000 for slot in reference], [slot["y_nm"] / 1000 for slot in reference],
+                 s=size, marker="s", color="crimson", label="reference")
+    cx, cy = placement["centroid_nm"]
+    axis.plot([cx / 1000], [cy / 1000], "k+", markersize=12, label="centroid")
+    figure.colorbar(points, ax=axis, shrink=0.7, label="place in the switching sequence")
+    axis.set_aspect("equal")
+    axis.set_xlabel("x (um)")
+    axis.set_ylabel("y (um)")
+    pitch_x, pitch_y = placement["pitch_nm"]
+    axis.set_title(f"{placement['pattern']}: {placement['units']} units of {placement['segments_per_unit']} segments, "
+                   f"pitch {pitch_x / 1000:g} by {pitch_y / 1000:g} um")
+    axis.legend(loc="upper right", fontsize=7)
+    figure.tight_layout()
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(path, dpi=120)
+    plt.close(figure)
+    return Path(path)

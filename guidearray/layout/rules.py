@@ -85,6 +85,10 @@ RULES = {
     "via.space": 170,            # via.2
     "met1.enclose_via": 55,      # via.4a
     "met1.enclose_via_end": 85,  # via.5a
+    # routing pitches of the kit's technology LEF (sky130_fd_sc_hd__nom.tlef)
+    "met2.pitch": 460,
+    "met3.pitch": 680,
+    "met4.pitch": 920,
     "met2.width": 140,           # m2.1
     "met2.space": 140,           # m2.2
     "met2.enclose_via": 55,      # m2.4
