@@ -6,10 +6,12 @@ BIN = $(VENV)/bin
 CELLS = sw_cell unit_slice
 FIT = build/mismatch/nfet_01v8.json
 SIZING = build/sizing/dac6.json
+PATTERNS = simple centroid circ2 hex
+PLACEMENTS = $(PATTERNS:%=build/placement/%.json)
 
-.PHONY: all mismatch sizing layout test signoff accept-sizing clean
+.PHONY: all mismatch sizing placements study layout test signoff accept-sizing clean
 
-all: layout
+all: layout placements
 
 # virtual environment with the package and its test tools
 $(BIN)/guidearray: pyproject.toml
@@ -30,7 +32,19 @@ mismatch: $(FIT)
 
 sizing: $(SIZING)
 
-layout: $(SIZING)
+# every pattern is placed on every build, because the proofs and the gradient faults read them all
+build/placement/%.json: $(SIZING) guidearray/patterns.py
+	$(BIN)/guidearray place --units 63 --pattern $* --dummies 1
+
+placements: $(PLACEMENTS)
+
+# proofs and the gradient check of the rotation patterns
+study: $(PLACEMENTS)
+	$(BIN)/guidearray prove
+	for pattern in $(PATTERNS); do $(BIN)/guidearray prove --placement build/placement/$$pattern.json || exit 1; done
+	for pattern in circ2 hex; do $(BIN)/guidearray gradient --placement build/placement/$$pattern.json --coeffs spec/gradient_stress.json --check || exit 1; done
+
+layout: $(SIZING) $(PLACEMENTS)
 	$(BIN)/guidearray layout $(CELLS)
 
 # take a new sizing into the committed report and segment netlists
@@ -42,7 +56,7 @@ test: $(BIN)/guidearray
 	$(BIN)/python -m pytest -v tests
 
 signoff: layout
-	signoff run signoff/dac6.toml
+	PATH="$(abspath $(BIN)):$$PATH" signoff run signoff/dac6.toml
 
 clean:
 	rm -rf build

@@ -92,8 +92,35 @@ def prove_command(args):
         raise CommandError("not every claim was proved")
 
 
+class Parser(argparse.ArgumentParser):
+    """Argument parser that reports a bad argument in one line."""
+
+    def error(self, message):
+        self.exit(2, f"{self.prog}: {message}\n")
+
+
+# options whose value may start with a minus sign
+SIGNED = ("--iunit", "--vout-max", "--inl-yield", "--units", "--dummies", "--order", "--gm-id", "--bits",
+          "--runs", "--trials", "--check-units", "--w", "--l")
+
+
+def join_signed(argv):
+    """Join '--option -value' into '--option=-value', because argparse takes '-10u' for an option."""
+    joined = []
+    index = 0
+    while index < len(argv):
+        item = argv[index]
+        if item in SIGNED and index + 1 < len(argv) and argv[index + 1].startswith("-") and argv[index + 1][1:2].isdigit():
+            joined.append(f"{item}={argv[index + 1]}")
+            index += 2
+        else:
+            joined.append(item)
+            index += 1
+    return joined
+
+
 def parser():
-    top = argparse.ArgumentParser(prog="guidearray")
+    top = Parser(prog="guidearray")
     commands = top.add_subparsers(dest="command", required=True)
 
     draw = commands.add_parser("layout", help="write the GDS of the drawn cells")
@@ -118,7 +145,7 @@ def parser():
     size.add_argument("--inl-yield", type=float, required=True)
     size.add_argument("--vout-max", type=float, required=True, help="largest drop of an output below VDD, in V")
     size.add_argument("--pattern", required=True, help=f"one of {', '.join(sizing.SEGMENTS)}")
-    size.add_argument("--fit", default="build/mismatch/nfet_01v8.json")
+    size.add_argument("--fit", default=sizing.DEFAULT_FIT)
     size.add_argument("--out", default="build/sizing")
     size.add_argument("--report", default="doc/sizing.md")
     size.add_argument("--cells-out", help="folder of the segment netlists (default: --out)")
@@ -154,7 +181,7 @@ def parser():
 
 
 def main(argv=None):
-    args = parser().parse_args(argv)
+    args = parser().parse_args(join_signed(sys.argv[1:] if argv is None else list(argv)))
     try:
         args.run(args)
     except ERRORS as error:

@@ -25,6 +25,7 @@ YIELD_TRIALS = 20000
 YIELD_SEED = 11
 CHECK_UNITS = 200
 CHECK_CORNERS = ("tt", "ff")
+DEFAULT_FIT = "build/mismatch/nfet_01v8.json"
 
 # load of one output, three parallel 2.85 um strips of res_high_po
 LOAD_STRIPS = 3
@@ -107,7 +108,7 @@ def sigma_for_yield(target, draws, limit=0.5):
 
 
 def closed_form_sigma(target, bits, limit=0.5):
-    """The usual bound on the mid-code error, sigma <= 1 / (2 C sqrt(2^bits)) at a limit of 0.5 LSB."""
+    """The usual closed-form bound, sigma <= 1 / (2 C sqrt(2^bits)) at 0.5 LSB, which takes no endpoint fit."""
     c = NormalDist().inv_cdf(0.5 + target / 2)
     return 2 * limit / (2 * c * math.sqrt(2 ** bits))
 
@@ -264,7 +265,7 @@ def predicted_unit_spread(fit, w, l, gm_id, segments):
     return mismatch.predict_current_spread(fit, w, l, gm_id) / math.sqrt(segments)
 
 
-def size(bits, iunit, inl_yield, vout_max, pattern, fit_path, cells="cells", run_root="build/run",
+def size(bits, iunit, inl_yield, vout_max, pattern, fit_path=DEFAULT_FIT, cells="cells", run_root="build/run",
          cache_root="build/gmid", check_units=CHECK_UNITS, trials=YIELD_TRIALS, quiet=False):
     check_request(bits, iunit, inl_yield, vout_max, pattern)
     fit = mismatch.load(fit_path)
@@ -272,6 +273,12 @@ def size(bits, iunit, inl_yield, vout_max, pattern, fit_path, cells="cells", run
         raise SizingError(f"{fit_path} is a fit of {fit['device']}, the segment is {DEVICE}")
     segments = SEGMENTS[pattern]
     segment_current = iunit / segments
+
+    # reject a fit that cannot be interpolated before any ngspice job
+    try:
+        mismatch.grid_value(fit, "log_sigma_vt", WIDTHS[0], LENGTHS[0])
+    except mismatch.MismatchError as error:
+        raise SizingError(f"{fit_path}: {error}") from None
     say = (lambda message: None) if quiet else (lambda message: print(message, flush=True))
 
     # unit spread for the yield
@@ -347,6 +354,7 @@ def size(bits, iunit, inl_yield, vout_max, pattern, fit_path, cells="cells", run
         "sigma_u_closed_form_pct": closed_form_sigma(inl_yield, bits) * 100,
         "yield_trials": trials,
         "segment": {"w_um": w, "l_um": l, "cell_nm": [width_nm, height_nm]},
+        "run_root": str(run_root),
         "vcas_V": VCAS,
         "current_error_limit_pct": CURRENT_ERROR_PCT,
         "load": {"strips": LOAD_STRIPS, "w_um": LOAD_WIDTH, "l_um": LOAD_LENGTH},

@@ -2,7 +2,7 @@
 
 from pathlib import Path
 
-from . import spice
+from . import sizing, spice
 
 COMMAND = "guidearray size --bits {bits} --iunit {iunit} --inl-yield {inl_yield} --vout-max {vout_max} --pattern {pattern}"
 FIT_COMMAND = "guidearray mismatch --device {device} --runs {runs} --seed {seed}"
@@ -31,6 +31,19 @@ def segment_netlists(w, l):
     return {"cs_seg.spice": seg, "cs_dummy.spice": dummy}
 
 
+def options(result):
+    """Options of the command that differ from its defaults, so that the named command remakes the figures."""
+    extra = []
+    if result["fit"]["path"] != sizing.DEFAULT_FIT:
+        extra += ["--fit", result["fit"]["path"]]
+    if result["yield_trials"] != sizing.YIELD_TRIALS:
+        extra += ["--trials", str(result["yield_trials"])]
+    units = {check["units"] for check in result["check"].values()}
+    if units != {sizing.CHECK_UNITS}:
+        extra += ["--check-units", str(min(units))]
+    return extra
+
+
 def report(result, iunit_text):
     request = result["request"]
     fit = result["fit"]
@@ -38,6 +51,7 @@ def report(result, iunit_text):
     segment = result["segment"]
     command = COMMAND.format(bits=request["bits"], iunit=iunit_text, inl_yield=request["inl_yield"],
                              vout_max=request["vout_max_V"], pattern=request["pattern"])
+    command = " ".join([command, *options(result)])
     fit_command = FIT_COMMAND.format(device=fit["device"], runs=fit["runs"], seed=fit["seed"])
     segments = result["segments_per_unit"]
     width_nm, height_nm = segment["cell_nm"]
@@ -55,7 +69,7 @@ def report(result, iunit_text):
         f"Its drawn cell is {width_nm / 1000:g} um by {height_nm / 1000:g} um.",
         "",
         f"Every figure below was made by `{command}`, reading the mismatch fit made by `{fit_command}`. "
-        "The ngspice jobs of each table are named beside it and run in `build/run/`. "
+        f"The ngspice jobs of each table are named beside it and run in `{result.get('run_root', 'build/run')}/`. "
         "The array pitch is set later by the placer, as the larger of this cell and the drain-track demand of the pattern.",
         "",
         "## Unit spread for the yield",

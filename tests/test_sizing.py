@@ -427,8 +427,6 @@ def test_report_names_both_commands(short):
     assert "`guidearray mismatch --device nfet_01v8 --runs 40 --seed 7`" in text
 
 
-@pytest.mark.xfail(strict=False, reason="the report names the sizing command without --trials and --check-units, "
-                                        "so the command it gives does not make the short form's figures")
 def test_report_names_short_form_options(short):
     text = sizing_report.report(short["result"], "10u")
     assert "--trials 2000" in text and "--check-units 20" in text
@@ -517,13 +515,9 @@ def lvt_fit(tmp_path):
     return path
 
 
-ARGPARSE_MISS = pytest.mark.xfail(strict=False, reason="argparse takes '-10u' for an option, so the command "
-                                                    "prints its usage and exits 2 with two lines on stderr")
-
-
 @pytest.mark.parametrize("arguments, message", [
     (["--bits", "0"], "--bits"),
-    pytest.param(["--iunit", "-10u"], "--iunit must be a positive current", marks=ARGPARSE_MISS),
+    (["--iunit", "-10u"], "--iunit must be a positive current"),
     (["--iunit=-10u"], "--iunit must be a positive current"),
     (["--iunit", "ten"], "is not a current"),
     (["--inl-yield", "0"], "--inl-yield"),
