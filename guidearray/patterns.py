@@ -375,14 +375,21 @@ def load(path):
         units = int(placement["units"])
         segments = int(placement["segments_per_unit"])
         sequence = [int(unit) for unit in placement["sequence"]]
-        centre = [int(value) for value in placement["centroid_nm"]]
+        centre = placement["centroid_nm"]
+        pitch = placement["pitch_nm"]
         float(placement["rim_nm"])
+        numbers = list(centre) + list(pitch)
         for slot in placement["slots"]:
-            int(slot["x_nm"]), int(slot["y_nm"])
+            numbers += [slot["x_nm"], slot["y_nm"]]
             if slot["role"] not in ROLES:
                 raise ValueError(slot["role"])
-    except (ValueError, KeyError, TypeError):
-        raise PlacementError(f"{path}: not a placement file") from None
+        # coordinates are integers on the layout grid, never rounded here
+        if not all(isinstance(value, int) and not isinstance(value, bool) for value in numbers):
+            raise ValueError("a coordinate is not an integer in nm")
+        if len(pitch) != 2 or min(pitch) <= 0:
+            raise ValueError("pitch_nm")
+    except (ValueError, KeyError, TypeError) as error:
+        raise PlacementError(f"{path}: not a placement file ({error})") from None
     if sorted(sequence) != list(range(units)):
         raise PlacementError(f"{path}: the sequence is not a permutation of the {units} units")
     counts = {}
