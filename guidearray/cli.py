@@ -85,6 +85,9 @@ def prove_command(args):
     from . import proof
 
     try:
+        if args.table1:
+            print(proof.table1_text(proof.table1(args.gm_id)))
+            return
         proved = proof.prove(args.placement)
     except proof.ProofError as error:
         raise CommandError(str(error)) from None
@@ -176,6 +179,9 @@ def parser():
 
     prover = commands.add_parser("prove", help="prove the cancellation claims with sympy")
     prover.add_argument("--placement", help="also check every orbit of this placement file")
+    prover.add_argument("--table1", action="store_true",
+                        help="print the two-device comparison with Table 1 of the matching paper instead")
+    prover.add_argument("--gm-id", type=float, default=8.0, help="gm/ID of the two devices of --table1, in 1/V")
     prover.set_defaults(run=prove_command)
     return top
 

@@ -35,6 +35,8 @@ def load_coefficients(path):
             match = TERM.match(name)
             if not match:
                 raise ValueError(name)
+            if isinstance(value, bool) or not isinstance(value, (int, float)):
+                raise ValueError(f"{name} = {value!r} is not a number")
             number = float(value)
             if not math.isfinite(number):
                 raise ValueError(name)

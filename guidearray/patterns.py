@@ -174,7 +174,10 @@ def place(pattern, units=63, dummies=1, cell_nm=(2000, 2000)):
         raise PlacementError(f"--units must be a positive integer, not {units!r}")
     if not isinstance(dummies, int) or isinstance(dummies, bool) or dummies < 0:
         raise PlacementError(f"--dummies must be zero or a positive integer, not {dummies!r}")
-    cell_w, cell_h = (int(value) for value in cell_nm)
+    try:
+        cell_w, cell_h = (int(value) for value in cell_nm)
+    except (TypeError, ValueError):
+        raise PlacementError(f"segment cell {cell_nm!r} is not a size in nm") from None
     if cell_w <= 0 or cell_h <= 0:
         raise PlacementError(f"segment cell {cell_nm} is not a size")
 
@@ -392,14 +395,20 @@ def load(path):
         raise PlacementError(f"{path}: not a placement file ({error})") from None
     if sorted(sequence) != list(range(units)):
         raise PlacementError(f"{path}: the sequence is not a permutation of the {units} units")
-    counts = {}
+    numbers = {}
     for slot in placement["slots"]:
-        if slot["role"] == "active":
-            counts[slot["unit"]] = counts.get(slot["unit"], 0) + 1
-    if sorted(counts) != list(range(units)) or set(counts.values()) != {segments}:
-        raise PlacementError(f"{path}: every unit must have exactly {segments} segments")
-    if sum(1 for slot in placement["slots"] if slot["role"] == "reference") != segments:
-        raise PlacementError(f"{path}: the reference must have exactly {segments} segments")
+        if slot["role"] != "dummy":
+            owner = slot["unit"] if slot["role"] == "active" else "reference"
+            numbers.setdefault(owner, []).append(slot["segment"])
+    whole = list(range(segments))
+    if sorted(key for key in numbers if key != "reference") != list(range(units)) or any(
+            sorted(values) != whole for key, values in numbers.items() if key != "reference"):
+        raise PlacementError(f"{path}: every unit must have exactly the segments 0 to {segments - 1}")
+    if sorted(numbers.get("reference", [])) != whole:
+        raise PlacementError(f"{path}: the reference must have exactly the segments 0 to {segments - 1}")
+    positions = [(slot["x_nm"], slot["y_nm"]) for slot in placement["slots"]]
+    if len(set(positions)) != len(positions):
+        raise PlacementError(f"{path}: two slots share one position")
     if len(centre) != 2 or pattern not in PATTERNS:
         raise PlacementError(f"{path}: not a placement file")
     return placement

@@ -339,7 +339,6 @@ def test_bad_request_exits_with_one_line(tmp_path, capsys, arguments, message):
     assert not list(tmp_path.iterdir())
 
 
-@pytest.mark.xfail(strict=False, reason="a cell size that is not a number escapes place() as a ValueError traceback")
 def test_cell_size_not_a_number_exits_with_one_line(tmp_path, capsys):
     assert place_command(tmp_path, "--pattern", "hex", sizing=CASES / "sizing_cell_not_number.json") == 1
     error = capsys.readouterr().err.strip()
@@ -350,22 +349,18 @@ def test_cell_size_not_a_number_exits_with_one_line(tmp_path, capsys):
     ("nosuch_placement.json", "no such"),
     ("placement_garbled.json", "not a placement"),
     ("placement_not_permutation.json", "permutation"),
-    ("placement_missing_segment.json", "exactly 2 segments"),
+    ("placement_missing_segment.json", "exactly the segments 0 to 1"),
 ])
 def test_bad_placement_file_fails_to_load(case, message):
     with pytest.raises(PlacementError, match=message):
         patterns.load(CASES / case)
 
 
-@pytest.mark.xfail(strict=False, reason="load counts the segments of a unit but not their numbers, so a unit "
-                                        "with segment 0 twice and no segment 1 is accepted")
 def test_repeated_segment_number_fails_to_load():
     with pytest.raises(PlacementError):
         patterns.load(CASES / "placement_repeated_segment.json")
 
 
-@pytest.mark.xfail(strict=False, reason="load does not check that every slot has a position of its own, so two "
-                                        "units on one segment position are accepted")
 def test_shared_position_fails_to_load():
     with pytest.raises(PlacementError):
         patterns.load(CASES / "placement_shared_position.json")
