@@ -16,12 +16,12 @@ The plan of dac6 was reviewed before any design work. Each finding below gives t
      - The mirror-instead-of-rotate fault changes only the circ2 orbits, but CI placed and signed off only the hex core, so nothing built in CI moved.
      - high
      - Every build places all four patterns. The fault runs ``guidearray prove`` over every circ2 orbit and ``guidearray gradient --check`` on the circ2 placement.
-     - Fault ``rotation_drop`` and a test that the clean circ2 placement proves and passes the check (not built yet).
+     - Faults ``rotation_drop_prove`` and ``rotation_drop_gradient`` of ``signoff/dac6.toml``, and the tests in ``tests/test_proof.py`` and ``tests/test_gradient.py`` that the clean circ2 placement proves and passes the check. The fault fails 56 of the 64 circ2 orbits, because the eight diagonal orbits are alike under both rules.
    * - R2
      - The gradient faults could only move ``gradient_inl``, a stretch row, which gates nothing, so a planted fault could never be caught.
      - high
      - ``guidearray gradient --check`` fails above the specification's 0.05 LSB and is the gate of both gradient faults. The stretch row stays and is printed.
-     - Faults ``rotation_drop`` and ``centroid_swap``, and ``--check`` cases just under and over 0.05 LSB (not built yet).
+     - Faults ``rotation_drop_gradient`` and ``centroid_swap``, and the ``--check`` cases at 0.049 and 0.051 LSB in ``tests/test_gradient.py``.
    * - R3
      - At ``ss`` the load is 1,202 ohm, so ``OUTP`` sits at 0.863 V at full scale and the on switch, with its gate at ``VDD``, has at most about 80 mV of saturation margin (2 mV at the fast-transistor, high-resistor crossing).
      - high
@@ -46,7 +46,7 @@ The plan of dac6 was reviewed before any design work. Each finding below gives t
      - In the hex array about 17 segments share one column near the centre, each with its own drain track, so the tracks set a pitch of about 5.5 um and the core comes to about 15,700 um2 rather than 9,000 um2.
      - medium
      - The placer takes the pitch as the larger of the segment cell and the track demand, from the kit's metal pitches, and the sizing report prints both. The area budget was redone.
-     - The ``core_area`` row and a test of the pitch rule where the tracks dominate (not built yet).
+     - The pitch tests in ``tests/test_patterns.py``, where the tracks and where the cell dominate, and the ``core_area`` row (not built yet).
    * - R8
      - A plain law fitted over 1 to 8 um squares gives A_VT 29 % above the model's value, and the kit has no current-factor term to compare A_beta with, so the planned cross-check could not pass.
      - medium

@@ -45,6 +45,10 @@ The segment is sized from the kit's own mismatch models in two steps, which the 
 
 `guidearray mismatch` places the requested number of device pairs of 16 geometries (W 0.42 to 4 um, L 0.5 to 4 um) in one ngspice netlist with the kit's mismatch models and extracts the threshold and current factor of every device from two gate voltages in saturation. `guidearray size` finds the unit spread that gives the requested INL yield by a Monte Carlo of the unit errors, then picks the smallest segment that meets it at every corner and crossing with 100 mV of saturation margin on the segment and the cascode. The sizing report gives the figures and the runs that made them. The build writes the report to `build/sizing/` and signoff compares it, and the segment netlists, with the committed copies. After a change that moves them, `make accept-sizing` copies the new ones into place.
 
+## Placement
+
+`guidearray place --units 63 --pattern P --dummies 1` places the units in one of four patterns (`simple`, `centroid`, `circ2`, `hex`) and writes `build/placement/P.json` with a map of the array. The build places all four. `guidearray gradient --placement build/placement/P.json --coeffs spec/gradient_stress.json` gives the worst pairwise mismatch, the INL and the DNL of the array under a gradient, and with `--check` it fails above 0.05 LSB. `guidearray prove` proves the cancellation claims of the patterns in exact arithmetic, and `--placement` checks every orbit of a placement file. The layout study compares the patterns and Table 1 of the matching paper.
+
 ## Set-up and use
 
 You need the tools of the machine: `signoff` (the project's sign-off command), ngspice, Magic, Netgen, KLayout, Python 3.11 and the sky130A kit under `$PDK_ROOT`. Everything else is installed into a virtual environment by the Makefile.
@@ -65,11 +69,11 @@ CI runs `.ci/run`, which installs into a fresh virtual environment, runs `make t
 
 | Folder | Contents |
 |---|---|
-| `guidearray/` | `cli.py`, `mismatch.py`, `sizing.py` and its report, `spice.py` (the ngspice jobs of the tool's own studies), `plots.py` |
+| `guidearray/` | `cli.py`, `mismatch.py`, `sizing.py` and its report, `patterns.py`, `gradient.py`, `proof.py`, `spice.py` (the ngspice jobs of the tool's own studies), `plots.py` |
 | `guidearray/layout/` | `rules.py` (the kit's rule values), one module per device and one per cell |
 | `cells/` | hand-written SPICE subcircuits of the cells |
 | `benches/` | ngspice decks that signoff runs |
 | `signoff/` | `dac6.toml`, the locked `dac6.limits.toml` and `pending` |
 | `spec/` | the locked stress gradient |
-| `doc/` | the sizing report, the `unit_slice` results and the design review table |
+| `doc/` | the sizing report, the layout study, the `unit_slice` results and the design review table |
 | `tests/` | tests, with `cases/`, `fixtures/` and `faults/` |
