@@ -55,7 +55,7 @@ accept-sizing: $(SIZING)
 test: $(BIN)/guidearray
 	$(BIN)/python -m pytest -v tests
 
-signoff: layout
+signoff: layout study
 	PATH="$(abspath $(BIN)):$$PATH" signoff run signoff/dac6.toml
 
 clean:

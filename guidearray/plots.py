@@ -11,6 +11,14 @@ import matplotlib.pyplot as plt  # noqa: E402
 from . import mismatch  # noqa: E402
 
 
+def save(figure, path, dpi=110):
+    figure.tight_layout()
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(path, dpi=dpi)
+    plt.close(figure)
+    return Path(path)
+
+
 def mismatch_plot(result, path):
     """Pair spread of VT against 1/sqrt(WL), one marker per width, with the fitted law."""
     figure, axis = plt.subplots(figsize=(6, 4.2))
@@ -26,11 +34,7 @@ def mismatch_plot(result, path):
     axis.set_title(f"{result['device']}, {result['runs']} pairs per geometry (x: power-law fit)")
     axis.grid(True, alpha=0.3)
     axis.legend(fontsize=8)
-    figure.tight_layout()
-    Path(path).parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(path, dpi=110)
-    plt.close(figure)
-    return Path(path)
+    return save(figure, path)
 
 
 def sizing_plot(result, path):
@@ -51,11 +55,7 @@ def sizing_plot(result, path):
     axis.set_ylabel("worst predicted unit spread (%)")
     axis.grid(True, which="both", alpha=0.3)
     axis.legend(fontsize=8)
-    figure.tight_layout()
-    Path(path).parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(path, dpi=110)
-    plt.close(figure)
-    return Path(path)
+    return save(figure, path)
 
 
 def placement_map(placement, path):
@@ -86,8 +86,4 @@ def placement_map(placement, path):
     axis.set_title(f"{placement['pattern']}: {placement['units']} units of {placement['segments_per_unit']} segments, "
                    f"pitch {pitch_x / 1000:g} by {pitch_y / 1000:g} um")
     axis.legend(loc="upper right", fontsize=7)
-    figure.tight_layout()
-    Path(path).parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(path, dpi=120)
-    plt.close(figure)
-    return Path(path)
+    return save(figure, path, dpi=120)

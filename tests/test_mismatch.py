@@ -14,6 +14,7 @@ from guidearray.cli import main
 from guidearray.mismatch import MismatchError
 from guidearray.spice import SpiceError
 from tests import kit_model
+from tests.conftest import fixture_differences
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -146,25 +147,6 @@ def short(tmp_path_factory):
     return get
 
 
-def compare(fixture, result, where=""):
-    """Return the differences of two results, numbers within a relative 1e-6."""
-    if isinstance(fixture, dict):
-        if set(fixture) != set(result):
-            return [f"{where}: keys {sorted(set(fixture) ^ set(result))} differ"]
-        return [difference for key in fixture if key != "ngspice_seconds"
-                for difference in compare(fixture[key], result[key], f"{where}/{key}")]
-    if isinstance(fixture, list):
-        if len(fixture) != len(result):
-            return [f"{where}: {len(result)} values, fixture has {len(fixture)}"]
-        return [difference for index, (old, new) in enumerate(zip(fixture, result))
-                for difference in compare(old, new, f"{where}/{index}")]
-    if isinstance(fixture, float) and isinstance(result, (int, float)):
-        same = math.isclose(fixture, result, rel_tol=1e-6, abs_tol=1e-15)
-    else:
-        same = fixture == result
-    return [] if same else [f"{where}: {result!r}, fixture has {fixture!r}"]
-
-
 @pytest.fixture(scope="module")
 def short_fixture_run(tmp_path_factory):
     return run_command(tmp_path_factory.mktemp("mismatch_runs4"), 4, 7)
@@ -180,14 +162,14 @@ def test_short_run_has_fixture_shape(short_fixture_run):
 
 
 def test_short_run_matches_fixture(short_fixture_run):
-    differences = compare(json.loads(FIXTURE.read_text()), short_fixture_run)
+    differences = fixture_differences(json.loads(FIXTURE.read_text()), short_fixture_run, ignore=("ngspice_seconds",))
     assert not differences, f"{len(differences)} differences, first: {differences[:5]}"
 
 
 def test_same_seed_gives_same_numbers(short):
     first, second = short("seed7_first", 7), short("seed7_second", 7)
     assert sides(first, "vt_a")[0].tolist() == sides(second, "vt_a")[0].tolist()
-    assert not compare(first, second)
+    assert not fixture_differences(first, second, ignore=("ngspice_seconds",))
 
 
 def test_other_seed_gives_other_numbers(short):

@@ -14,6 +14,7 @@ from guidearray.cli import main
 from guidearray.layout.build import segment_size
 from guidearray.mismatch import MismatchError
 from guidearray.sizing import SizingError
+from tests.conftest import fixture_differences
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -32,24 +33,6 @@ STACK_KEYS = ("outp_V", "load_ohm", "segment_margin_V", "cascode_margin_V", "seg
 
 def fit_model():
     return mismatch.load(ROOT / FIT)
-
-
-def differences(fixture, result, where=""):
-    """Return the differences of two results, numbers within a relative 1e-6."""
-    if isinstance(fixture, dict):
-        if set(fixture) != set(result):
-            return [f"{where}: keys {sorted(set(fixture) ^ set(result))} differ"]
-        return [item for key in fixture for item in differences(fixture[key], result[key], f"{where}/{key}")]
-    if isinstance(fixture, list):
-        if len(fixture) != len(result):
-            return [f"{where}: {len(result)} values, fixture has {len(fixture)}"]
-        return [item for index, (old, new) in enumerate(zip(fixture, result))
-                for item in differences(old, new, f"{where}/{index}")]
-    if isinstance(fixture, float) and isinstance(result, (int, float)):
-        same = math.isclose(fixture, result, rel_tol=1e-6, abs_tol=1e-15)
-    else:
-        same = fixture == result
-    return [] if same else [f"{where}: {result!r}, fixture has {fixture!r}"]
 
 
 # yield of a thermometer array
@@ -292,10 +275,10 @@ def test_short_form_matches_fixture(short):
     fixture = json.loads(SHORT_FIXTURE.read_text())
     result = short["result"]
     assert (result["segment"]["w_um"], result["segment"]["l_um"]) == (fixture["segment"]["w_um"], fixture["segment"]["l_um"])
-    found = differences(fixture["chosen"], result["chosen"], "chosen")
+    found = fixture_differences(fixture["chosen"], result["chosen"], "chosen")
     assert not found, f"{len(found)} differences, first: {found[:5]}"
     for key in ("request", "fit", "sigma_u_target_pct", "predicted_yield", "check"):
-        assert not differences(fixture[key], result[key], key), key
+        assert not fixture_differences(fixture[key], result[key], key), key
 
 
 def test_short_form_picks_plan_segment(short):
@@ -383,7 +366,7 @@ def segment_of(result):
 
 def test_replay_gives_same_choice(short, monkeypatch, tmp_path):
     result = replay(short, monkeypatch, tmp_path)
-    assert not differences(short["result"]["chosen"], result["chosen"])
+    assert not fixture_differences(short["result"]["chosen"], result["chosen"])
 
 
 @pytest.mark.parametrize("corner, key, value, kept", [
