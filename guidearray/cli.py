@@ -147,7 +147,7 @@ def parser():
     size.add_argument("--iunit", required=True, help="unit current, for example 10u")
     size.add_argument("--inl-yield", type=float, required=True)
     size.add_argument("--vout-max", type=float, required=True, help="largest drop of an output below VDD, in V")
-    size.add_argument("--pattern", required=True, help=f"one of {', '.join(sizing.SEGMENTS)}")
+    size.add_argument("--pattern", required=True, help=f"one of {', '.join(patterns.PATTERNS)}")
     size.add_argument("--fit", default=sizing.DEFAULT_FIT)
     size.add_argument("--out", default="build/sizing")
     size.add_argument("--report", default="doc/sizing.md")

@@ -4,11 +4,8 @@ import json
 import math
 from pathlib import Path
 
+from .arrays import PATTERNS, ROLES, SEGMENTS
 from .layout.rules import RULES
-from .sizing import SEGMENTS
-
-PATTERNS = ("simple", "centroid", "circ2", "hex")
-ROLES = ("active", "reference", "dummy")
 
 
 class PlacementError(Exception):

@@ -10,8 +10,8 @@ from sympy import QQ, Integer, Rational, cyclotomic_poly, factor, sqrt, symbols
 from sympy.polys.rings import PolyElement, ring
 
 from . import patterns
+from .arrays import SEGMENTS as ORBIT_SIZE
 
-ORBIT_SIZE = {"simple": 1, "centroid": 2, "circ2": 4, "hex": 3}
 STRESS = Path(__file__).resolve().parent.parent / "spec" / "gradient_stress.json"
 
 

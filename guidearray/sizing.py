@@ -9,9 +9,9 @@ from statistics import NormalDist
 import numpy as np
 
 from . import mismatch, spice
+from .arrays import SEGMENTS
 from .layout.segment import pitch as segment_pitch
 
-SEGMENTS = {"simple": 1, "centroid": 2, "circ2": 4, "hex": 3}
 DEVICE = "nfet_01v8"
 WIDTHS = (0.42, 0.5, 0.6, 0.75, 1.0, 1.25, 1.5, 2.0, 2.5, 3.0, 4.0)
 LENGTHS = (0.5, 0.6, 0.75, 1.0, 1.25, 1.5, 2.0, 2.5, 3.0, 4.0)

@@ -12,6 +12,7 @@ import pytest
 
 from four_segment import mirrored
 from guidearray import patterns
+from guidearray.arrays import SEGMENTS
 from guidearray.cli import main
 from guidearray.patterns import PATTERNS, PlacementError
 
@@ -20,7 +21,6 @@ CASES = ROOT / "tests" / "cases"
 SPEC = ROOT / "spec"
 SIZING = CASES / "sizing_segment_cell.json"
 CELL = (2500, 1780)
-SEGMENTS = {"simple": 1, "centroid": 2, "circ2": 4, "hex": 3}
 
 
 @pytest.fixture(scope="module")

@@ -4,12 +4,11 @@ from dataclasses import dataclass
 
 import klayout.db as kdb
 
+from ..arrays import ROLES
 from .draw import rect
 from .mosfet import check_size, diffusion_end, draw_mosfet
 from .rules import LayoutError, RULES as R
 from .vias import via_stack
-
-ROLES = ("active", "reference", "dummy")
 
 # The VSS rail sits at the bottom of the cell and the bias rail over the gate contact at the top.
 RAIL_VSS = 330
