@@ -319,3 +319,63 @@ def test_four_unit_array_agrees_with_ngspice(tmp_path):
     assert simulated[worst] == pytest.approx(expected[worst], rel=0.2)
     assert max(abs(value) for value in simulated) == pytest.approx(analytic["inl_lsb"], rel=0.2)
     assert math.isclose(drain, SEGMENT_CURRENT, rel_tol=1e-3)
+
+
+# whole array at schematic level
+
+def array_deck(placement, terms):
+    """Every segment of the array with the gradient at its own gate, the reference diode connected."""
+    cx, cy = placement["centroid_nm"]
+    rim = placement["rim_nm"]
+    lines = [f"* {placement['pattern']} array with the gradient at every gate"]
+    lines += spice.model_lines("tt")
+    lines += ["VDD vdd 0 1.8", "IREF vdd bias 10u", "VD drain 0 0.5"]
+    sensed = {}
+    for index, slot in enumerate(placement["slots"]):
+        if slot["role"] == "dummy":
+            continue
+        shift = gradient.omega(terms, (slot["x_nm"] - cx) / rim, (slot["y_nm"] - cy) / rim)
+
+        # drop the gate below the bias by Omega
+        lines.append(f"VG{index} bias g{index} {shift:.12g}")
+        if slot["role"] == "reference":
+            lines.append(f"XR{index} bias g{index} 0 0 {SEGMENT}")
+            continue
+        net = f"d{slot['unit']}_{slot['segment']}"
+        lines.append(f"XS{index} {net} g{index} 0 0 {SEGMENT}")
+        lines.append(f"VS{net} drain {net} 0")
+        sensed.setdefault(slot["unit"], []).append(f"i(vs{net})")
+    saves = [name for names in sensed.values() for name in names]
+    for start in range(0, len(saves), 8):
+        lines.append(".save " + " ".join(saves[start:start + 8]))
+    lines += [".control", "set filetype=ascii", "op", "write out.raw", f"echo {spice.DONE}", ".endc", ".end"]
+    return "\n".join(lines) + "\n", sensed
+
+
+@pytest.fixture(scope="module")
+def simulated_arrays(placed, tmp_path_factory):
+    """Unit currents of the hex and circ2 arrays under the stress gradient, one ngspice run each."""
+    folder = tmp_path_factory.mktemp("arrays")
+    terms = gradient.load_coefficients(STRESS)["terms"]
+    results = {}
+    for pattern in ("hex", "circ2"):
+        placement = patterns.load(placed / f"{pattern}.json")
+        deck, sensed = array_deck(placement, terms)
+        vectors = spice.run(folder / pattern, deck, seed=1, label=f"{pattern} array under the stress gradient")
+        currents = {unit: sum(-vectors[name][0] for name in names) for unit, names in sensed.items()}
+        inl, _ = linearity([currents[unit] for unit in placement["sequence"]])
+        results[pattern] = (placement, currents, float(max(abs(inl[0]))))
+    return results
+
+
+@pytest.mark.parametrize("pattern", [
+    pytest.param("hex", marks=pytest.mark.xfail(
+        strict=True, reason="the analysis is first order, so it misses the curvature that the hex rotations leave")),
+    "circ2",
+])
+def test_whole_array_agrees_with_ngspice(simulated_arrays, pattern):
+    placement, currents, simulated = simulated_arrays[pattern]
+    analytic = gradient.analyse(placement, gradient.load_coefficients(STRESS), SIZED_GM_ID)["inl_lsb"]
+    print(f"{pattern} array under the stress gradient: INL {simulated:.5f} LSB in ngspice, "
+          f"{analytic:.5f} LSB by the analysis")
+    assert analytic == pytest.approx(simulated, rel=0.1)
