@@ -66,8 +66,13 @@ def place_command(args):
 
 
 def gradient_command(args):
-    gm_id = args.gm_id if args.gm_id is not None else gradient.gm_id_from_sizing(args.sizing)
-    result = gradient.run(args.placement, args.coeffs, gm_id, args.order)
+    if args.check and args.mode != "segment":
+        raise gradient.GradientError("--check judges the per-segment figure, so it cannot be given with --mode unit")
+    if args.gm_id is not None:
+        model = gradient.FirstOrder(args.gm_id)
+    else:
+        model = gradient.curve_from_sizing(args.sizing, args.corner)
+    result = gradient.run(args.placement, args.coeffs, model, args.order, args.mode)
     print(gradient.table(result))
     if args.json:
         Path(args.json).parent.mkdir(parents=True, exist_ok=True)
@@ -170,8 +175,12 @@ def parser():
     study.add_argument("--placement", required=True)
     study.add_argument("--coeffs", required=True, help="gradient file, as spec/gradient_stress.json")
     study.add_argument("--order", type=int, help="keep the terms up to this order")
-    study.add_argument("--gm-id", type=float, help="gm/ID of the segment in 1/V (default: the sizing's at tt)")
+    study.add_argument("--gm-id", type=float, help="gm/ID of the segment in 1/V, a first-order model in place of the sizing's curve")
     study.add_argument("--sizing", default="build/sizing/dac6.json")
+    study.add_argument("--corner", default="tt", help="corner of the sizing's segment curve (default: tt)")
+    study.add_argument("--mode", default="segment", choices=gradient.MODES,
+                       help="segment: each segment shifted by its own gradient (default); unit: every segment of a "
+                            "unit shifted by the unit's mean, as the core's gradient bench applies it")
     study.add_argument("--json", help="write the result here")
     study.add_argument("--check", action="store_true",
                        help=f"exit non-zero when the systematic INL is above {gradient.INL_LIMIT} LSB")

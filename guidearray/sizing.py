@@ -132,11 +132,11 @@ def table_deck(corner, geometries):
     return "\n".join(lines) + "\n"
 
 
-def gmid_table(corner, run_root, cache_root, quiet=False):
-    """Drain current against gate voltage of every candidate at one corner, cached."""
-    geometries = candidates()
+def gmid_table(corner, run_root, cache_root, quiet=False, geometries=None):
+    """Drain current against gate voltage of every candidate (or of the given geometries) at one corner, cached."""
+    geometries = geometries or candidates()
     deck = table_deck(corner, geometries)
-    cache = Path(cache_root) / f"{corner}.json"
+    cache = Path(cache_root) / (f"{corner}.json" if geometries == candidates() else f"{corner}_{len(geometries)}.json")
     if cache.is_file():
         try:
             cached = json.loads(cache.read_text())
@@ -333,6 +333,11 @@ def size(bits, iunit, inl_yield, vout_max, pattern, fit_path=DEFAULT_FIT, cells=
                           f"{CURRENT_ERROR_PCT:g} % at every corner")
     chosen = min(fitting, key=lambda row: (row["w_um"] * row["l_um"], row["l_um"]))
     w, l = chosen["w_um"], chosen["l_um"]
+
+    # keep the chosen segment's swept current for the gradient analysis
+    index = rows.index(chosen)
+    curves = {corner: {"drain_V": TABLE_DRAIN, "gate_V": tables[corner]["gate_V"],
+                       "id_A": tables[corner]["devices"][index]["id_A"]} for corner in corners}
     say(f"size: segment W = {w} um, L = {l} um, worst predicted unit spread {chosen['worst_sigma_u_pct']:.2f} %")
 
     # Monte Carlo check of the chosen unit
@@ -361,6 +366,7 @@ def size(bits, iunit, inl_yield, vout_max, pattern, fit_path=DEFAULT_FIT, cells=
         "chosen": chosen,
         "predicted_yield": {"inl": yields[0], "dnl": yields[1]},
         "check": checks,
+        "segment_curves": curves,
         "candidates": rows,
     }
 

@@ -7,7 +7,7 @@ from pathlib import Path
 import pytest
 
 from four_segment import mirrored
-from guidearray import gradient, patterns, spice
+from guidearray import gradient, patterns, sizing, spice
 from guidearray.cli import main
 from guidearray.gradient import GradientError
 from guidearray.patterns import PATTERNS
@@ -61,7 +61,7 @@ def test_stress_file_reads():
 
 @pytest.mark.parametrize("case, message", [
     ("nosuch_gradient.json", "no such"),
-    ("gradient_garbled.json", "not a gradient file"),
+    ("gradient_garbled.json", "a10 is \"fifteen mV\", not a number"),
     ("gradient_bad_term.json", "b20"),
     ("gradient_bad_value.json", "steep"),
     ("gradient_bad_unit.json", "furlong"),
@@ -74,7 +74,7 @@ def test_bad_gradient_file_fails(case, message):
 @pytest.mark.parametrize("arguments, message", [
     (["--placement", str(CASES / "nosuch_placement.json"), "--coeffs", str(STRESS)], "no such placement"),
     (["--placement", str(CASES / "placement_garbled.json"), "--coeffs", str(STRESS)], "not a placement"),
-    (["--placement", str(HAND), "--coeffs", str(CASES / "gradient_garbled.json")], "not a gradient file"),
+    (["--placement", str(HAND), "--coeffs", str(CASES / "gradient_garbled.json")], "not a number"),
 ])
 def test_bad_input_exits_with_one_line(capsys, arguments, message):
     assert main(["gradient", "--gm-id", "8"] + arguments) == 1
@@ -354,28 +354,162 @@ def array_deck(placement, terms):
 
 @pytest.fixture(scope="module")
 def simulated_arrays(placed, tmp_path_factory):
-    """Unit currents of the hex and circ2 arrays under the stress gradient, one ngspice run each."""
+    """Unit currents of every pattern's array under the stress gradient, one ngspice run each."""
     folder = tmp_path_factory.mktemp("arrays")
     terms = gradient.load_coefficients(STRESS)["terms"]
     results = {}
-    for pattern in ("hex", "circ2"):
+    for pattern in PATTERNS:
         placement = patterns.load(placed / f"{pattern}.json")
         deck, sensed = array_deck(placement, terms)
         vectors = spice.run(folder / pattern, deck, seed=1, label=f"{pattern} array under the stress gradient")
-        currents = {unit: sum(-vectors[name][0] for name in names) for unit, names in sensed.items()}
+        currents = {unit: sum(vectors[name][0] for name in names) for unit, names in sensed.items()}
         inl, _ = linearity([currents[unit] for unit in placement["sequence"]])
         results[pattern] = (placement, currents, float(max(abs(inl[0]))))
     return results
 
 
-@pytest.mark.parametrize("pattern", [
-    pytest.param("hex", marks=pytest.mark.xfail(
-        strict=True, reason="the analysis is first order, so it misses the curvature that the hex rotations leave")),
-    "circ2",
-])
-def test_whole_array_agrees_with_ngspice(simulated_arrays, pattern):
+@pytest.fixture(scope="module")
+def segment_curve(tmp_path_factory):
+    """Swept current of the sized segment at tt, made by the sizing's own table deck."""
+    folder = tmp_path_factory.mktemp("curve")
+    table = sizing.gmid_table("tt", folder, folder, geometries=[(0.75, 1.5)])
+    device = table["devices"][0]
+    return gradient.Curve(table["gate_V"], device["id_A"], 10e-6, "tt", table["drain_V"], source="tt sweep")
+
+
+@pytest.mark.parametrize("pattern", PATTERNS)
+def test_whole_array_agrees_with_ngspice(simulated_arrays, segment_curve, pattern):
     placement, currents, simulated = simulated_arrays[pattern]
-    analytic = gradient.analyse(placement, gradient.load_coefficients(STRESS), SIZED_GM_ID)["inl_lsb"]
+    coefficients = gradient.load_coefficients(STRESS)
+    analytic = gradient.analyse(placement, coefficients, segment_curve)
+    first = gradient.analyse(placement, coefficients, SIZED_GM_ID)["inl_lsb"]
+    per_unit = gradient.analyse(placement, coefficients, segment_curve, mode="unit")["inl_lsb"]
     print(f"{pattern} array under the stress gradient: INL {simulated:.5f} LSB in ngspice, "
-          f"{analytic:.5f} LSB by the analysis")
-    assert analytic == pytest.approx(simulated, rel=0.1)
+          f"{analytic['inl_lsb']:.5f} LSB per segment with the curve, {per_unit:.5f} LSB per unit, "
+          f"{first:.5f} LSB first order at gm/ID {SIZED_GM_ID}")
+    assert analytic["inl_lsb"] == pytest.approx(simulated, rel=0.1)
+
+    # every unit against the mean unit, not only the worst code, because the diode-connected
+    # reference sits at another drain voltage than the units and scales them all alike
+    simulated_mean = sum(currents.values()) / len(currents)
+    analytic_mean = sum(1 + value / 100 for value in analytic["unit_error_pct"].values()) / len(currents)
+    worst = max(abs((1 + analytic["unit_error_pct"][str(unit)] / 100) / analytic_mean - current / simulated_mean)
+                for unit, current in currents.items())
+    spread = max(abs(current / simulated_mean - 1) for current in currents.values())
+    print(f"{pattern}: largest difference of a unit's relative current {worst:.2e}, "
+          f"{worst / spread * 100:.1f} % of the largest unit error")
+    assert worst < 0.03 * spread
+
+
+def test_per_unit_mode_misses_the_spread_inside_an_orbit(simulated_arrays, segment_curve):
+    placement, _, simulated = simulated_arrays["hex"]
+    coefficients = gradient.load_coefficients(STRESS)
+    per_unit = gradient.analyse(placement, coefficients, segment_curve, mode="unit")["inl_lsb"]
+    print(f"hex: per-unit INL {per_unit:.5f} LSB against {simulated:.5f} LSB in ngspice")
+    assert per_unit < 0.8 * simulated
+
+
+# curve of the segment, by hand
+#
+# The curve of sizing_exponential_curve.json is I = 10 uA exp(5 (V - 0.8)), so a segment
+# shifted by w carries exp(-5 w) of the current it would carry unshifted.
+#
+# Hand placement (one segment a unit), linear gradient: the units sit 4, 5 and 9 mV above
+# the reference, so their errors are exp(-0.020) - 1, exp(-0.025) - 1 and exp(-0.045) - 1.
+#
+# Pair placement (two segments a unit), 10 mV/um along x about the centroid:
+#   reference at -10 and +10 mV, unit 0 at +20 and +40 mV, unit 1 at -40 and -20 mV, unit 2 at 0 and 0.
+#   Per segment, the bias b solves exp(5 (b + 0.01)) + exp(5 (b - 0.01)) = 2, so exp(5 b) = 1 / cosh(0.05),
+#   and unit 0 carries (exp(-0.1) + exp(-0.2)) / (2 cosh(0.05)) of the unit current.
+#   Per unit, every segment takes its unit's mean, so unit 0 carries exp(-0.15) and unit 2 exactly one.
+
+EXPONENTIAL = CASES / "sizing_exponential_curve.json"
+PAIRS = CASES / "placement_hand_pairs.json"
+
+
+def test_exponential_curve_on_the_hand_placement():
+    curve = gradient.curve_from_sizing(EXPONENTIAL)
+    result = gradient.analyse(patterns.load(HAND), gradient.load_coefficients(CASES / "gradient_hand_linear.json"),
+                              curve)
+    expected = {0: math.exp(-0.020) - 1, 1: math.exp(-0.025) - 1, 2: math.exp(-0.045) - 1}
+    for unit, error in expected.items():
+        assert result["unit_error_pct"][str(unit)] / 100 == pytest.approx(error, abs=1e-9)
+    assert result["model"]["gm_id"] == pytest.approx(5.0, abs=1e-6)
+    assert result["model"]["curvature_per_V2"] == pytest.approx(0.0, abs=1e-4)
+    assert result["model"]["gate_V"] == pytest.approx(0.8, abs=1e-9)
+
+
+@pytest.mark.parametrize("mode, expected", [
+    ("segment", {0: (math.exp(-0.1) + math.exp(-0.2)) / (2 * math.cosh(0.05)) - 1,
+                 1: (math.exp(0.1) + math.exp(0.2)) / (2 * math.cosh(0.05)) - 1,
+                 2: 1 / math.cosh(0.05) - 1}),
+    ("unit", {0: math.exp(-0.15) - 1, 1: math.exp(0.15) - 1, 2: 0.0}),
+])
+def test_exponential_curve_on_the_pair_placement(mode, expected):
+    curve = gradient.curve_from_sizing(EXPONENTIAL)
+    result = gradient.analyse(patterns.load(PAIRS), gradient.load_coefficients(CASES / "gradient_hand_x.json"),
+                              curve, mode=mode)
+    for unit, error in expected.items():
+        assert result["unit_error_pct"][str(unit)] / 100 == pytest.approx(error, abs=1e-9), f"unit {unit}"
+    assert result["model"]["gate_V"] == pytest.approx(0.8 + math.log(0.5) / 5, abs=1e-9)
+
+
+def test_first_order_gives_both_modes_alike():
+    coefficients = gradient.load_coefficients(CASES / "gradient_hand_x.json")
+    for mode in gradient.MODES:
+        errors = gradient.analyse(patterns.load(PAIRS), coefficients, 5.0, mode=mode)["unit_error_pct"]
+        assert [errors[str(unit)] / 100 for unit in range(3)] == pytest.approx([-0.15, 0.15, 0.0], abs=1e-12)
+
+
+def test_curve_at_the_sized_segment_has_the_sizing_gm_id(segment_curve):
+    description = segment_curve.describe(3)
+    print(f"sized segment at tt: gate {description['gate_V']:.4f} V, gm/ID {description['gm_id']:.3f} 1/V, "
+          f"d2(ln I)/dV2 {description['curvature_per_V2']:.2f} 1/V2")
+    assert description["gm_id"] == pytest.approx(SIZED_GM_ID, abs=0.02)
+    assert -40 < description["curvature_per_V2"] < -20
+
+
+@pytest.mark.parametrize("case, message", [
+    ("nosuch_sizing.json", "no sizing"),
+    ("sizing_garbled.json", "not a sizing"),
+    ("sizing_no_curve.json", "no segment curves"),
+    ("sizing_curve_text.json", "not a number"),
+    ("sizing_curve_falls.json", "rise with the gate"),
+])
+def test_bad_curve_fails(case, message):
+    with pytest.raises(GradientError, match=message):
+        gradient.curve_from_sizing(CASES / case)
+
+
+def test_unknown_corner_fails_in_one_line(capsys):
+    assert main(["gradient", "--placement", str(HAND), "--coeffs", str(STRESS), "--sizing", str(EXPONENTIAL),
+                 "--corner", "ss"]) == 1
+    assert "no segment curve at corner 'ss'" in one_line(capsys)
+
+
+def test_gradient_beyond_the_fitted_curve_fails(tmp_path):
+    coefficients = scaled_stress(tmp_path / "steep.json", 10)
+    with pytest.raises(GradientError, match="beyond"):
+        gradient.run(HAND, coefficients, gradient.curve_from_sizing(EXPONENTIAL))
+
+
+# orders and modes on the command line
+
+@pytest.mark.parametrize("order", ["0", "-1", "3", "1.5"])
+def test_order_outside_the_gradient_fails_in_one_line(capsys, order):
+    try:
+        code = main(["gradient", "--placement", str(HAND), "--coeffs", str(STRESS), "--gm-id", "8", "--order", order,
+                     "--check"])
+    except SystemExit as stop:
+        code = stop.code
+    error = capsys.readouterr().err.strip()
+    print(error)
+    assert code != 0 and len(error.splitlines()) == 1
+    assert "--order" in error
+    assert "within" not in error
+
+
+def test_unit_mode_cannot_be_checked(capsys):
+    assert main(["gradient", "--placement", str(HAND), "--coeffs", str(STRESS), "--sizing", str(EXPONENTIAL),
+                 "--mode", "unit", "--check"]) == 1
+    assert "per-segment" in one_line(capsys)
