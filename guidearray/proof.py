@@ -1,15 +1,15 @@
 """Exact proofs of gradient cancellation"""
 
-import json
 import re
 from collections import namedtuple
+from fractions import Fraction
 from functools import lru_cache
 from pathlib import Path
 
 from sympy import QQ, Integer, Rational, cyclotomic_poly, factor, sqrt, symbols
 from sympy.polys.rings import PolyElement, ring
 
-from . import patterns
+from . import gradient, patterns
 from .arrays import SEGMENTS as ORBIT_SIZE
 
 STRESS = Path(__file__).resolve().parent.parent / "spec" / "gradient_stress.json"
@@ -214,36 +214,11 @@ def paper_claims():
 OrbitReport = namedtuple("OrbitReport", "pattern checked failures count_problems")
 
 
-def exact_integer(value, what):
-    if isinstance(value, bool) or not isinstance(value, int):
-        raise ProofError(f"{what} is {value!r}, not an integer number of nm")
-    return Integer(value)
-
-
 def read_placement(path):
     try:
-        placement = patterns.load(path)
+        return patterns.load(path)
     except patterns.PlacementError as error:
         raise ProofError(str(error)) from None
-    check_fields(placement, path)
-    return placement
-
-
-def check_fields(placement, where="placement"):
-    try:
-        pitch = placement["pitch_nm"]
-        centre = placement["centroid_nm"]
-        if len(pitch) != 2 or len(centre) != 2:
-            raise ProofError(f"{where}: pitch_nm and centroid_nm must each hold two values")
-        for value in list(pitch) + list(centre):
-            exact_integer(value, f"{where}: pitch or centroid value")
-        if min(pitch) <= 0:
-            raise ProofError(f"{where}: pitch {pitch} is not a size")
-        for slot in placement["slots"]:
-            exact_integer(slot["x_nm"], f"{where}: x_nm of slot {slot.get('row')}, {slot.get('col')}")
-            exact_integer(slot["y_nm"], f"{where}: y_nm of slot {slot.get('row')}, {slot.get('col')}")
-    except (KeyError, TypeError):
-        raise ProofError(f"{where}: not a placement file") from None
 
 
 def orbits_of(placement):
@@ -268,8 +243,9 @@ def coefficient_ring(order):
 
 
 def omega(order, x, y):
+    """General polynomial of the given order at (x, y), its coefficients the ring's generators."""
     space, coefficients = coefficient_ring(order)
-    return sum((coefficient * x ** i * y ** j for (i, j), coefficient in coefficients.items()), space.zero)
+    return space.zero + gradient.omega(coefficients, x, y)
 
 
 def orbit_conditions(pattern, points, centre, pitch):
@@ -442,26 +418,15 @@ CELLS = {
 
 
 def load_gradient(path):
-    """Read a gradient file with exact rational coefficients."""
-    path = Path(path)
-    if not path.is_file():
-        raise ProofError(f"{path}: no such gradient file")
+    """Read a gradient file in rim coordinates with exact rational coefficients."""
     try:
-        data = json.loads(path.read_text(), parse_float=Rational)
-        if data["coordinates"] != "rim":
-            raise ValueError("coordinates")
-        terms = {}
-        for name, value in data["terms"].items():
-            if len(name) != 3 or name[0] != "a" or not name[1:].isdigit():
-                raise ValueError(name)
-            if isinstance(value, bool) or not isinstance(value, (int, Rational)):
-                raise ValueError(name)
-            terms[(int(name[1]), int(name[2]))] = Rational(value)
-        if not terms:
-            raise ValueError("terms")
-    except (ValueError, KeyError, TypeError, AttributeError) as error:
-        raise ProofError(f"{path}: not a rim-coordinate gradient file ({error})") from None
-    return terms
+        data = gradient.load_coefficients(path, exact=True)
+    except gradient.GradientError as error:
+        raise ProofError(str(error)) from None
+    if data["coordinates"] != "rim":
+        raise ProofError(f"{path}: not a rim-coordinate gradient file, its coordinates are {data['coordinates']}")
+    return {key: Rational(value.numerator, value.denominator) if isinstance(value, Fraction) else Integer(value)
+            for key, value in data["terms"].items()}
 
 
 def worst_mismatch(a_points, b_points, terms, gm_id):
