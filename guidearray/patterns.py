@@ -205,7 +205,8 @@ def place_grid(pattern, units, dummies, cell_w, cell_h):
     builder = {"simple": simple_orbits, "centroid": centroid_orbits, "circ2": circ2_orbits}[pattern]
     rows, cols, orbits = builder(units)
 
-    # the tracks of one column share one pitch of width
+    # Only active segments need a drain track, and some column is always free of the
+    # reference, so the busiest column holds one track per row.
     demand = rows
     pitch_x = round_up(max(cell_w, track_pitch(demand)), 10)
     pitch_y = round_up(cell_h, 10)
@@ -277,20 +278,21 @@ def place_hex(units, dummies, cell_w, cell_h):
     row_base -= row_base % 2
     col_base = min(index(point)[1] for point in all_points)
 
-    # drain tracks of a column and of the offset column beside it share one pitch
+    radius = [hex_radius9(*orbit[0]) for orbit in orbits]
+    keys = [min(orbit) for orbit in orbits]
+    reference, unit_of, sequence = assign(keys, [(value,) for value in radius], radius)
+
+    # count the drain tracks of the active segments, because a reference segment ties its drain to the bias rail
     columns = {}
-    for point in members:
-        row, col = index(point)
-        columns[col] = columns.get(col, 0) + 1
+    for orbit_index in unit_of:
+        for point in orbits[orbit_index]:
+            _, col = index(point)
+            columns[col] = columns.get(col, 0) + 1
     demand = max(columns.values())
     pitch_x = round_up(max(cell_w, track_pitch(demand)), 10)
     # rows at sqrt(3)/2 of the pitch make the lattice nearly regular, and a multiple of
     # 15 nm puts the centre, a third of a row up, on the 5 nm grid
     pitch_y = max(round_up(cell_h, 15), 15 * round(pitch_x * math.sqrt(3) / 2 / 15))
-
-    radius = [hex_radius9(*orbit[0]) for orbit in orbits]
-    keys = [min(orbit) for orbit in orbits]
-    reference, unit_of, sequence = assign(keys, [(value,) for value in radius], radius)
 
     slots = {}
     for orbit_index, unit in unit_of.items():

@@ -265,9 +265,26 @@ def test_tracks_set_the_pitch_of_a_small_cell(tmp_path):
     assert place_command(tmp_path, "--pattern", "hex") == 0
     placement = json.loads((tmp_path / "hex.json").read_text())
     source = placement["pitch_source"]
-    assert placement["pitch_nm"] == [5520, 4785]
+    assert placement["pitch_nm"] == [5060, 4380]
     assert source["cell_nm"] == [2500, 1780]
-    assert source["tracks_per_column"] == 17 and source["track_pitch_nm"] == 5520
+    assert source["tracks_per_column"] == 16 and source["track_pitch_nm"] == 5060
+
+
+@pytest.mark.parametrize("pattern", PATTERNS)
+def test_track_demand_counts_active_segments_only(placed, pattern):
+    placement = placed[pattern]
+    active, every = {}, {}
+    for slot in placement["slots"]:
+        if slot["role"] == "dummy":
+            continue
+        # odd hex rows are offset by half a pitch, so a column and its offset neighbour share one pitch
+        column = slot["x_nm"] // placement["pitch_nm"][0]
+        every[column] = every.get(column, 0) + 1
+        if slot["role"] == "active":
+            active[column] = active.get(column, 0) + 1
+    print(f"{pattern}: busiest column holds {max(active.values())} active and {max(every.values())} "
+          f"active or reference segments")
+    assert placement["pitch_source"]["tracks_per_column"] == max(active.values())
 
 
 def test_circ2_pitch_is_square_and_set_by_16_tracks(placed):
@@ -283,7 +300,7 @@ def test_wide_cell_sets_the_pitch(tmp_path):
     # rows at sqrt(3) / 2 of 6000 nm, on a 15 nm step
     assert placement["pitch_nm"] == [6000, 5190]
     assert source["cell_nm"] == [6000, 1780]
-    assert source["track_pitch_nm"] == 5520
+    assert source["track_pitch_nm"] == 5060
 
 
 # dummy rings
