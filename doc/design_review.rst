@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan of dac6 was reviewed before any design work. Each finding below gives the case that failed, how severe it was, what was changed in the plan (or why nothing was), and the test or run that covers it. A covering test marked *not built yet* belongs to a later part and is listed in ``signoff/pending``.
+The plan of dac6 was reviewed before any design work (R1 to R9), and again once the sizing, the placements and the gradient analysis had been built (R10 and R11). Each finding below gives the case that failed, how severe it was, what was changed in the plan (or why nothing was), and the test or run that covers it. A covering test marked *not built yet* belongs to a later part and is listed in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -23,14 +23,14 @@ The plan of dac6 was reviewed before any design work. Each finding below gives t
      - ``guidearray gradient --check`` fails above the specification's 0.05 LSB and is the gate of both gradient faults. The stretch row stays and is printed.
      - Faults ``rotation_drop_gradient`` and ``centroid_swap``, and the ``--check`` cases at 0.049 and 0.051 LSB in ``tests/test_gradient.py``.
    * - R3
-     - At ``ss`` the load is 1,202 ohm, so ``OUTP`` sits at 0.863 V at full scale and the on switch, with its gate at ``VDD``, has at most about 80 mV of saturation margin (2 mV at the fast-transistor, high-resistor crossing).
+     - At ``ss`` the kit's load is about a fifth above its nominal value, so ``OUTP`` falls to about 0.86 V at full scale and the on switch, with its gate at ``VDD``, keeps at most about 80 mV of saturation margin (2 mV at the fast-transistor, high-resistor crossing). The headroom table of the sizing report gives the load and the full-scale ``OUTP`` at every corner and crossing.
      - high
      - The switch may enter triode at full scale. The segment and the cascode keep 100 mV of margin at every corner and crossing, and the sizing evaluates the kit's resistor at each corner.
-     - The rows ``unit_current`` and ``unit_rout`` at 0.863 V on the extracted ``unit_slice``, the headroom table of the sizing report at every corner and crossing, and the crossings run of the static bench (not built yet).
+     - The rows ``unit_current`` and ``unit_rout`` on the extracted ``unit_slice``, with ``OUTP`` at the lowest full-scale level of the sizing, the headroom table of the sizing report at every corner and crossing, and the crossings run of the static bench (not built yet).
    * - R4
      - The kit's threshold mismatch grows faster than the plain Pelgrom law as W and L shrink. A unit of three narrow segments sized by the law spreads 6.9 %, which gives 72 % INL yield.
      - high
-     - ``guidearray size`` sizes the segment for the pattern's segment count and takes the unit spread from a Monte Carlo of that many parallel segments, at ``tt`` and at the cold fast corner.
+     - ``guidearray size`` sizes the segment, not the unit, for the pattern's segment count. It predicts the spread of one segment from the mismatch measured at each fitted geometry (interpolated in W and L, at the segment's gm/ID at each corner and crossing), and takes the unit spread as that divided by the square root of the segment count. A Monte Carlo of 200 units of that many parallel segments, with the kit's mismatch models, checks the prediction of the chosen segment at ``tt`` and at the cold fast corner (``ff``, -40 C).
      - The Monte Carlo check of the sizing report at ``tt`` and at ``ff`` (-40 C), and the test in ``tests/test_sizing.py`` that a narrower segment of the same area is predicted to spread more.
    * - R5
      - About 240 static sweeps at 19 s each with one operating point per code come to about 84 core-minutes, over the 60-minute limit on 2 cores.
@@ -46,7 +46,7 @@ The plan of dac6 was reviewed before any design work. Each finding below gives t
      - In the hex array about 17 segments share one column near the centre, each with its own drain track, so the tracks set a pitch of about 5.5 um and the core comes to about 15,700 um2 rather than 9,000 um2.
      - medium
      - The placer takes the pitch as the larger of the segment cell and the track demand, from the kit's metal pitches, and the sizing report prints both. The area budget was redone.
-     - The pitch tests in ``tests/test_patterns.py``, where the tracks and where the cell dominate, and the ``core_area`` row (not built yet).
+     - The pitch tests in ``tests/test_patterns.py``, where the tracks and where the cell dominate, the test that only active segments are counted as tracks (a reference segment ties its drain to the bias rail), and the ``core_area`` row (not built yet).
    * - R8
      - A plain law fitted over 1 to 8 um squares gives A_VT 29 % above the model's value, and the kit has no current-factor term to compare A_beta with, so the planned cross-check could not pass.
      - medium
@@ -57,3 +57,13 @@ The plan of dac6 was reviewed before any design work. Each finding below gives t
      - known weakness
      - None in the design, which is not made weaker to catch a fault. LVS is the catch, and a miss of the DNL entry is listed with the measured DNL.
      - Fault ``unit_l_cut`` for LVS and for ``dnl_yield`` (not built yet).
+   * - R10
+     - The analysis turned a threshold shift into a current with gm/ID alone. The hex rotations cancel that first-order part, so what is left is the curvature of the segment current acting on the spread of the shifts inside each orbit. A schematic run of the hex array gave 0.0109 LSB where the analysis gave 0.0077 LSB. The core's gradient bench moves all segments of a unit by the unit's mean shift, so it sees less than the device does.
+     - medium
+     - ``guidearray gradient`` takes the segment's own curve of drain current against gate voltage from the sizing and evaluates every segment on it. The per-segment mode is the physical figure and the one ``--check`` judges. The per-unit mode shifts every segment of a unit by the unit's mean, as the bench will, and is the figure the bench is compared with. ``--gm-id`` stays as a first-order model.
+     - ``test_whole_array_agrees_with_ngspice`` in ``tests/test_gradient.py``, a schematic ngspice run of the whole array of every pattern, which the per-segment figure must match within 10 %, and the closed-form cases of both modes on an exponential curve. The comparison of the per-unit mode with the gradient bench of the core is not built yet.
+   * - R11
+     - With the loads beside the array the core is about 123 um by 162 um, or 19,900 um2, only 0.5 % inside the 20,000 um2 limit.
+     - medium
+     - The loads and the bias are placed below the switch row, across the width of the array, which gives about 17,100 um2. The area budget is kept as a floorplan of widths and heights, and the channel's trunk count and the drain-track pitch remain the levers below that.
+     - The ``core_area`` row (not built yet).
