@@ -47,7 +47,11 @@ The segment is sized from the kit's own mismatch models in two steps, which the 
 
 ## Placement
 
-`guidearray place --units 63 --pattern P --dummies 1` places the units in one of four patterns (`simple`, `centroid`, `circ2`, `hex`) and writes `build/placement/P.json` with a map of the array. The build places all four. `guidearray gradient --placement build/placement/P.json --coeffs spec/gradient_stress.json` gives the worst pairwise mismatch, the INL and the DNL of the array under a gradient, and with `--check` it fails above 0.05 LSB. `guidearray prove` proves the cancellation claims of the patterns in exact arithmetic, and `--placement` checks every orbit of a placement file. The layout study compares the patterns and Table 1 of the matching paper.
+`guidearray place --units 63 --pattern P --dummies 1` places the units in one of four patterns (`simple`, `centroid`, `circ2`, `hex`) and writes `build/placement/P.json` with a map of the array. The build places all four. The x pitch is the larger of the segment cell and the drain tracks of the busiest column, where every active segment needs a track of its own and a reference segment needs none, because its drain is tied to the bias rail.
+
+`guidearray gradient --placement build/placement/P.json --coeffs spec/gradient_stress.json` gives the worst pairwise mismatch, the INL and the DNL of the array under a gradient. It evaluates each segment on the sized segment's own curve of drain current against gate voltage, which `guidearray size` keeps for every corner (`--corner`, default `tt`), so the curvature of the current is included. With `--mode segment` (the default) each segment is shifted by the gradient at its own centre. With `--mode unit` every segment of a unit is shifted by the unit's mean, as the core's gradient bench applies it. `--gm-id` replaces the curve by a first-order model. With `--check` the command fails when the per-segment INL is above 0.05 LSB.
+
+`guidearray prove` proves the cancellation claims of the patterns in exact arithmetic, and `--placement` checks every orbit of a placement file. The layout study compares the patterns and Table 1 of the matching paper.
 
 ## Set-up and use
 
