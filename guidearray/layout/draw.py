@@ -2,7 +2,7 @@
 
 import klayout.db as kdb
 
-from .rules import LAYERS
+from .rules import LAYERS, on_grid
 
 
 def layer(cell, name):
@@ -30,7 +30,7 @@ def cut_positions(start, stop, size, space):
         return []
     span = count * size + (count - 1) * space
     slack = stop - start - span
-    first = start + (slack // 2) // 5 * 5
+    first = start + on_grid(slack // 2)
     return [first + index * (size + space) for index in range(count)]
 
 

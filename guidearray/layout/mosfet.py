@@ -5,7 +5,7 @@ from dataclasses import dataclass, field
 import klayout.db as kdb
 
 from .draw import cut_positions, rect
-from .rules import LayoutError, RULES as R, to_nm
+from .rules import LayoutError, RULES as R, on_grid, to_nm
 
 KINDS = {"nfet_01v8": "nsdm", "pfet_01v8": "psdm"}
 
@@ -107,7 +107,7 @@ def draw_mosfet(cell, kind, w, l, fingers=1, x=0, y=0, contact="top"):
     for finger in range(fingers):
         left = x + end + finger * (l_nm + inner)
         rect(cell, "poly", left, poly_y[0], left + l_nm, poly_y[1])
-        centres.append(left + l_nm // 2 - (l_nm // 2) % 5)
+        centres.append(left + on_grid(l_nm // 2))
     bar_left = min(centres[0] - pad // 2, x + end)
     bar_right = max(centres[-1] + pad // 2, x + end + (fingers - 1) * (l_nm + inner) + l_nm)
     rect(cell, "poly", bar_left, centre - reach, bar_right, centre + reach)

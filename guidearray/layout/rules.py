@@ -124,6 +124,16 @@ def for_kit(kit):
     return RULES
 
 
+def on_grid(value):
+    """Round a length in nm down onto the manufacturing grid."""
+    return value - value % GRID
+
+
+def up_to_grid(value, step=GRID):
+    """Round a length in nm up to a whole number of steps, a multiple of the grid."""
+    return value + -value % step
+
+
 def to_nm(value, name):
     """Convert a length in um to nm on the manufacturing grid."""
     if isinstance(value, bool) or not isinstance(value, (int, float)):

@@ -7,7 +7,7 @@ import klayout.db as kdb
 from ..arrays import ROLES
 from .draw import rect
 from .mosfet import check_size, diffusion_end, draw_mosfet
-from .rules import LayoutError, RULES as R
+from .rules import GRID, LayoutError, RULES as R, on_grid, up_to_grid
 from .vias import via_stack
 
 # The VSS rail sits at the bottom of the cell and the bias rail over the gate contact at the top.
@@ -34,7 +34,7 @@ def pitch(w_nm, l_nm):
     length = 2 * diffusion_end() + l_nm
     # difftap.3 between neighbours, with room for the drain track
     width = length + 430
-    width += -width % 10
+    width = up_to_grid(width, 2 * GRID)
     return width, w_nm + 1030
 
 
@@ -49,8 +49,7 @@ def draw_segment(layout, name, w, l, role="active"):
         raise LayoutError(f"segment role must be one of {', '.join(ROLES)}, got {role!r}")
     w_nm, l_nm = check_size("nfet_01v8", w, l, 1)
     width, height = pitch(w_nm, l_nm)
-    shift = (width - (2 * diffusion_end() + l_nm)) // 2
-    shift -= shift % 5
+    shift = on_grid((width - (2 * diffusion_end() + l_nm)) // 2)
     cell = layout.create_cell(name)
     device = draw_mosfet(cell, "nfet_01v8", w, l, fingers=1, x=shift, y=DIFF_BOTTOM, contact="top")
     source, drain, gate = device.source[0], device.drain[0], device.gate
@@ -65,8 +64,7 @@ def draw_segment(layout, name, w, l, role="active"):
     rect(cell, "mcon", source.left, mcon_low, source.right, mcon_low + R["mcon.size"])
 
     drain_x = drain.center().x
-    drain_y = device.diff.center().y
-    drain_y -= drain_y % 5
+    drain_y = on_grid(device.diff.center().y)
     result = SegmentCell(cell, width, height, drain_x, drain_y, vss_rail=vss)
     if role == "dummy":
         rect(cell, "li1", drain.left, mcon_low, drain.right, drain.top)

@@ -6,7 +6,7 @@ import klayout.db as kdb
 
 from .draw import rect
 from .mosfet import draw_mosfet
-from .rules import RULES as R
+from .rules import RULES as R, on_grid
 from .tap import TAP_WIDTH, draw_tap_strip
 from .vias import via_stack
 
@@ -35,8 +35,7 @@ class SwitchCell:
 
 
 def centre_x(box):
-    x = box.center().x
-    return x - x % 5
+    return on_grid(box.center().x)
 
 
 def met1_bar(cell, x0, x1, y):
@@ -143,10 +142,8 @@ def draw_sw_cell(layout, name="sw_cell"):
 
     # driver drains joined on met1, DN and DP
     lines = {}
-    low_y = y + R["gate.width_min"] // 2
-    low_y -= low_y % 5
-    high_y = p1.diff.center().y
-    high_y -= high_y % 5
+    low_y = on_grid(n1.diff.center().y)
+    high_y = on_grid(p1.diff.center().y)
     for net, nfet, pfet in (("DN", n1, p1), ("DP", n2, p2)):
         column = centre_x(nfet.drain[0])
         low = via_stack(cell, column, low_y, "li1", "met1")["met1"]

@@ -1,7 +1,7 @@
 """Via stacks from poly or li1 up to met4"""
 
 from .draw import rect
-from .rules import LayoutError, RULES as R
+from .rules import GRID, LayoutError, RULES as R
 
 METALS = ["li1", "met1", "met2", "met3", "met4"]
 CUT_ABOVE = {"li1": "mcon", "met1": "via", "met2": "via2", "met3": "via3"}
@@ -34,7 +34,7 @@ def metal_pad_side(metal, cuts):
     sides = [CUT_SIZE[cut] + 2 * max(ENCLOSURE[(metal, cut)]) for cut in cuts]
     side = square_pad(sides)
     while side * side < MIN_AREA[metal]:
-        side += 10
+        side += 2 * GRID
     return side
 
 
