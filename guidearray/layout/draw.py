@@ -2,7 +2,10 @@
 
 import klayout.db as kdb
 
-from .rules import LAYERS, on_grid
+from .rules import GRID, LAYERS, on_grid
+
+# A shape that joins another overlaps it by two grid steps, so that the join never rests on a shared edge.
+OVERLAP = 2 * GRID
 
 
 def layer(cell, name):

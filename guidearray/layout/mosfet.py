@@ -1,4 +1,4 @@
-"""nfet_01v8 and pfet_01v8 transistors"""
+"""Transistors"""
 
 from dataclasses import dataclass, field
 
@@ -53,6 +53,12 @@ def diffusion_end():
     return max(R["poly.diff_extension"], contact)
 
 
+def gate_contact_offset(kind):
+    """Distance from the diffusion to the centre of the gate contact row (licon.14, or licon.9 for a pfet)."""
+    space = R["licon.poly_space_pdiff" if kind == "pfet_01v8" else "licon.poly_space_diff"]
+    return space + R["licon.size"] // 2
+
+
 def gate_pad_width(l_nm):
     """Width of the poly under a gate contact, the larger of the gate and the contact's need."""
     return max(l_nm, R["licon.size"] + 2 * R["licon.poly_enclose"])
@@ -67,6 +73,8 @@ def draw_mosfet(cell, kind, w, l, fingers=1, x=0, y=0, contact="top"):
     w_nm, l_nm = check_size(kind, w, l, fingers)
     if contact not in ("top", "bottom"):
         raise LayoutError(f"gate contact side must be top or bottom, got {contact!r}")
+
+    # draw the diffusion in its implant, and a pfet's well
     end = diffusion_end()
     inner = 2 * R["licon.space_gate"] + R["licon.size"]
     length = 2 * end + fingers * l_nm + (fingers - 1) * inner
@@ -77,7 +85,7 @@ def draw_mosfet(cell, kind, w, l, fingers=1, x=0, y=0, contact="top"):
         grow = R["nwell.enclose_pdiff"]
         rect(cell, "nwell", x - grow, y - grow, x + length + grow, y + w_nm + grow)
 
-    # source and drain contact columns
+    # place the source and drain contact columns
     size = R["licon.size"]
     rows = cut_positions(y + R["licon.diff_enclose_end"], y + w_nm - R["licon.diff_enclose_end"],
                          size, R["licon.space"])
@@ -93,15 +101,15 @@ def draw_mosfet(cell, kind, w, l, fingers=1, x=0, y=0, contact="top"):
                      left + size, rows[-1] + size + R["li1.enclose_end"])
         (device.source if index % 2 == 0 else device.drain).append(strip)
 
-    # gates and their contact bar
+    # draw the gates and their contact bar
     pad = gate_pad_width(l_nm)
     reach = size // 2 + R["licon.poly_enclose_end"]
-    space = R["licon.poly_space_pdiff" if kind == "pfet_01v8" else "licon.poly_space_diff"]
+    offset = gate_contact_offset(kind)
     if contact == "top":
-        centre = y + w_nm + space + size // 2
+        centre = y + w_nm + offset
         poly_y = (y - R["poly.endcap"], centre + reach)
     else:
-        centre = y - space - size // 2
+        centre = y - offset
         poly_y = (centre - reach, y + w_nm + R["poly.endcap"])
     centres = []
     for finger in range(fingers):

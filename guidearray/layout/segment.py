@@ -1,20 +1,31 @@
-"""Current-source segment and dummy cells"""
+"""Segment cells"""
 
 from dataclasses import dataclass
 
 import klayout.db as kdb
 
 from ..arrays import ROLES
-from .draw import rect
-from .mosfet import check_size, diffusion_end, draw_mosfet
+from .draw import OVERLAP, rect
+from .mosfet import check_size, diffusion_end, draw_mosfet, gate_contact_offset
 from .rules import GRID, LayoutError, RULES as R, on_grid, up_to_grid
 from .vias import via_stack
 
-# The VSS rail sits at the bottom of the cell and the bias rail over the gate contact at the top.
+# The VSS rail runs along the bottom of the cell. It is 0.33 um tall and holds its mcon 0.08 um
+# from either edge, where m1.5 asks for 0.06 um.
 RAIL_VSS = 330
-# The bias rail is 320 nm tall so that a via to met2 fits on it (via.5a).
-RAIL_BIAS = 320
+
+# via.5a: the bias rail over the gate contact is tall enough for a via to met2
+RAIL_BIAS = R["via.size"] + 2 * R["met1.enclose_via_end"]
+
+# The diffusion starts 0.45 um up the cell, which keeps the drain pad of a 0.42 um wide segment
+# 0.17 um above the VSS rail.
 DIFF_BOTTOM = 450
+
+# The bias rail stops 0.145 um short of the VSS rail of the cell above, where m1.2 asks for 0.14 um.
+RAIL_SPACE = 145
+
+# Neighbouring diffusions are 0.43 um apart, where difftap.3 asks for 0.27 um.
+SEGMENT_SPACE = 430
 
 
 @dataclass
@@ -32,10 +43,11 @@ class SegmentCell:
 def pitch(w_nm, l_nm):
     """Cell size (x, y) of a segment of the given W and L in nm."""
     length = 2 * diffusion_end() + l_nm
-    # difftap.3 between neighbours, with room for the drain track
-    width = length + 430
-    width = up_to_grid(width, 2 * GRID)
-    return width, w_nm + 1030
+
+    # round the width up so that the device sits centred on the grid
+    width = up_to_grid(length + SEGMENT_SPACE, 2 * GRID)
+    height = DIFF_BOTTOM + w_nm + gate_contact_offset("nfet_01v8") + RAIL_BIAS // 2 + RAIL_SPACE
+    return width, height
 
 
 def draw_segment(layout, name, w, l, role="active"):
@@ -54,10 +66,10 @@ def draw_segment(layout, name, w, l, role="active"):
     device = draw_mosfet(cell, "nfet_01v8", w, l, fingers=1, x=shift, y=DIFF_BOTTOM, contact="top")
     source, drain, gate = device.source[0], device.drain[0], device.gate
 
-    # implant over the whole cell, so neighbours abut (nsd.2)
+    # cover the whole cell with the implant, so that neighbours abut (nsd.2)
     rect(cell, "nsdm", 0, 0, width, height)
 
-    # source down to the VSS rail
+    # tie the source down to the VSS rail
     vss = rect(cell, "met1", 0, 0, width, RAIL_VSS)
     mcon_low = (RAIL_VSS - R["mcon.size"]) // 2
     rect(cell, "li1", source.left, mcon_low, source.right, source.top)
@@ -66,20 +78,23 @@ def draw_segment(layout, name, w, l, role="active"):
     drain_x = drain.center().x
     drain_y = on_grid(device.diff.center().y)
     result = SegmentCell(cell, width, height, drain_x, drain_y, vss_rail=vss)
+
+    # tie the drain and gate of a dummy to VSS
     if role == "dummy":
         rect(cell, "li1", drain.left, mcon_low, drain.right, drain.top)
         rect(cell, "mcon", drain.left, mcon_low, drain.right, mcon_low + R["mcon.size"])
         rect(cell, "li1", source.left, gate.bottom, gate.right, gate.top)
-        rect(cell, "li1", source.left, source.top - 10, source.right, gate.top)
+        rect(cell, "li1", source.left, source.top - OVERLAP, source.right, gate.top)
         return result
 
-    # gate up to the bias rail
+    # tie the gate up to the bias rail
     centre = gate.center()
     half = R["mcon.size"] // 2
     rect(cell, "mcon", centre.x - half, centre.y - half, centre.x + half, centre.y + half)
     bottom = centre.y - RAIL_BIAS // 2
     result.bias_rail = rect(cell, "met1", 0, bottom, width, bottom + RAIL_BIAS)
 
+    # lead an active drain up to met2, or tie a reference drain to the bias rail
     if role == "active":
         via_stack(cell, drain_x, drain_y, "li1", "met2")
     else:

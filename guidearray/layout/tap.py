@@ -1,14 +1,14 @@
-"""Substrate and well taps, and the guard ring"""
+"""Taps and guard ring"""
 
 import klayout.db as kdb
 
 from .draw import cut_positions, layer, rect
 from .rules import LayoutError, RULES as R
+from .vias import MET1_TRACK
 
 # licon.7 asks for 0.12 um of tap beyond a contact, so a tap strip is 0.41 um across
 TAP_WIDTH = R["licon.size"] + 2 * R["licon.tap_enclose_end"]
 IMPLANT = {"p": "psdm", "n": "nsdm"}
-MET1_WIDTH = R["mcon.size"] + 2 * R["met1.enclose_mcon_end"]
 
 
 def ring(outer, inner):
@@ -43,16 +43,20 @@ def draw_tap_strip(cell, x0, y0, x1, y1, kind="p"):
     across = (y1 - y0) if horizontal else (x1 - x0)
     if across != TAP_WIDTH:
         raise LayoutError(f"a tap strip is {TAP_WIDTH} nm across, got {across} nm")
+
+    # draw the tap in its implant
     rect(cell, "tap", x0, y0, x1, y1)
     grow = R["implant.enclose_diff"]
     rect(cell, IMPLANT[kind], x0 - grow, y0 - grow, x1 + grow, y1 + grow)
     if kind == "n":
-        # nwell.1: a well around a lone strip is widened to 0.84 um
+        # widen the well around a lone n strip to the least well width (nwell.1)
         grow = max(R["nwell.enclose_ntap"], (R["nwell.width"] - TAP_WIDTH + 1) // 2)
         rect(cell, "nwell", x0 - grow, y0 - grow, x1 + grow, y1 + grow)
+
+    # place a row of contacts with li1 and met1 over them
     end = R["licon.tap_enclose_end"]
     half = R["licon.size"] // 2
-    reach = MET1_WIDTH // 2
+    reach = MET1_TRACK // 2
     li_end = R["li1.enclose_end"]
     if horizontal:
         line = (y0 + y1) // 2
@@ -74,17 +78,21 @@ def draw_guard_ring(cell, inner):
 
     Returns the ring's outer box.
     """
+    # draw the tap ring in its implant
     width = TAP_WIDTH
     outer = inner.enlarged(width, width)
     cell.shapes(layer(cell, "tap")).insert(ring(outer, inner))
     grow = R["implant.enclose_diff"]
     cell.shapes(layer(cell, "psdm")).insert(ring(outer.enlarged(grow, grow), inner.enlarged(-grow, -grow)))
+
+    # draw the li1 and met1 rings over the middle of the tap
     middle = inner.enlarged(width // 2, width // 2)
     half = R["licon.size"] // 2
     cell.shapes(layer(cell, "li1")).insert(ring(middle.enlarged(half, half), middle.enlarged(-half, -half)))
-    reach = MET1_WIDTH // 2
+    reach = MET1_TRACK // 2
     cell.shapes(layer(cell, "met1")).insert(ring(middle.enlarged(reach, reach), middle.enlarged(-reach, -reach)))
-    # li.5: the end contacts of a row keep 0.08 um of li1 towards the corner
+
+    # place the contact rows, the bottom and top rows keeping 0.08 um of li1 towards the corners (li.5)
     end = half - R["li1.enclose_end"]
     for cut, size, space in (("licon1", R["licon.size"], R["licon.space"]),
                              ("mcon", R["mcon.size"], R["mcon.space"])):

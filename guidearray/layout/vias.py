@@ -1,7 +1,7 @@
-"""Via stacks from poly or li1 up to met4"""
+"""Via stacks"""
 
 from .draw import rect
-from .rules import GRID, LayoutError, RULES as R
+from .rules import GRID, LayoutError, RULES as R, up_to_grid
 
 METALS = ["li1", "met1", "met2", "met3", "met4"]
 CUT_ABOVE = {"li1": "mcon", "met1": "via", "met2": "via2", "met3": "via3"}
@@ -20,6 +20,14 @@ ENCLOSURE = {
 }
 MIN_AREA = {"met1": R["met1.area"], "met2": R["met2.area"], "met3": R["met3.area"],
             "met4": R["met4.area"]}
+
+# li.5 and li.6: an li1 pad of the least width encloses its contact at both ends and has the least area
+LI1_PAD_WIDTH = R["li1.width"]
+LI1_PAD_LENGTH = up_to_grid(max(R["licon.size"] + 2 * R["li1.enclose_end"], -(-R["li1.area"] // LI1_PAD_WIDTH)),
+                            2 * GRID)
+
+# m1.5: a met1 track over a row of mcons encloses them by the end rule on both sides
+MET1_TRACK = R["mcon.size"] + 2 * R["met1.enclose_mcon_end"]
 
 
 def square_pad(sizes):
@@ -51,7 +59,7 @@ def via_stack(cell, x, y, bottom, top, li_along="y"):
     pads = {}
     half = R["licon.size"] // 2
     if bottom == "poly":
-        # licon.8a: the end enclosure is kept on every side so the pad can turn
+        # keep the end enclosure on every side, so that the pad can turn (licon.8a)
         reach = half + R["licon.poly_enclose_end"]
         pads["poly"] = rect(cell, "poly", x - reach, y - reach, x + reach, y + reach)
         rect(cell, "licon1", x - half, y - half, x + half, y + half)
@@ -62,8 +70,7 @@ def via_stack(cell, x, y, bottom, top, li_along="y"):
     for index in range(start, stop + 1):
         metal = METALS[index]
         if metal == "li1":
-            # li.5 and li.6: a 170 by 330 pad encloses the contact at both ends and has the least area
-            along, across = 165, 85
+            along, across = LI1_PAD_LENGTH // 2, LI1_PAD_WIDTH // 2
             if li_along == "x":
                 along, across = across, along
             pads[metal] = rect(cell, "li1", x - across, y - along, x + across, y + along)
