@@ -39,26 +39,20 @@ LAYERS = {
 
 RULES = {
     # diffusion and tap
-    "diff.width": 150,           # difftap.1
     "gate.width_min": 420,       # difftap.2, narrowest nfet_01v8 and pfet_01v8
     "diff.space": 270,           # difftap.3
     "nwell.enclose_pdiff": 180,  # difftap.8
     "nwell.space_ndiff": 340,    # difftap.9
     "nwell.enclose_ntap": 180,   # difftap.10
-    "nwell.space_ptap": 130,     # difftap.11
     "nwell.width": 840,          # nwell.1
     "implant.enclose_diff": 125,  # nsd.5a, psd.5a
-    "implant.width": 380,        # nsd.1, psd.1
     # poly
     "poly.width": 150,           # poly.1a
-    "poly.space": 210,           # poly.2
-    "poly.space_diff": 75,       # poly.4
     "poly.diff_extension": 250,  # poly.7
     "poly.endcap": 130,          # poly.8
     # local interconnect contact
     "licon.size": 170,           # licon.1
     "licon.space": 170,          # licon.2
-    "licon.diff_enclose": 40,    # licon.5a
     "licon.diff_enclose_end": 60,  # licon.5c
     "licon.tap_enclose_end": 120,  # licon.7
     "licon.poly_enclose": 50,    # licon.8
@@ -67,49 +61,35 @@ RULES = {
     "licon.poly_space_diff": 190,  # licon.14
     "licon.poly_space_pdiff": 235,  # licon.9 with psd.5a, from Magic's rules
     "npc.enclose_licon": 100,    # licon.15
-    "npc.width": 270,            # npc.1
     # li1 and mcon
     "li1.width": 170,            # li.1
-    "li1.space": 170,            # li.3
     "li1.enclose_end": 80,       # li.5
     "li1.area": 56100,           # li.6, nm2
     "mcon.size": 170,            # ct.1
     "mcon.space": 190,           # ct.2
     # metals and vias
-    "met1.width": 140,           # m1.1
-    "met1.space": 140,           # m1.2
     "met1.enclose_mcon": 30,     # m1.4
     "met1.enclose_mcon_end": 60,  # m1.5
     "met1.area": 83000,          # m1.6, nm2
     "via.size": 150,             # via.1a
-    "via.space": 170,            # via.2
     "met1.enclose_via": 55,      # via.4a
     "met1.enclose_via_end": 85,  # via.5a
-    # routing pitches of the kit's technology LEF (sky130_fd_sc_hd__nom.tlef)
-    "met2.pitch": 460,
-    "met3.pitch": 680,
-    "met4.pitch": 920,
-    "met2.width": 140,           # m2.1
-    "met2.space": 140,           # m2.2
     "met2.enclose_via": 55,      # m2.4
     "met2.enclose_via_end": 85,  # m2.5
     "met2.area": 67600,          # m2.6, nm2
     "via2.size": 200,            # via2.1a
-    "via2.space": 200,           # via2.2
     "met2.enclose_via2": 40,     # via2.4
     "met2.enclose_via2_end": 85,  # via2.5
-    "met3.width": 300,           # m3.1
-    "met3.space": 300,           # m3.2
     "met3.enclose_via2": 65,     # m3.4
     "met3.area": 240000,         # m3.6, nm2
     "via3.size": 200,            # via3.1
-    "via3.space": 200,           # via3.2
     "met3.enclose_via3": 60,     # via3.4
     "met3.enclose_via3_end": 90,  # via3.5
-    "met4.width": 300,           # m4.1
-    "met4.space": 300,           # m4.2
     "met4.enclose_via3": 65,     # m4.3
     "met4.area": 240000,         # m4.4a, nm2
+    # routing pitches of the technology LEF of the kit's high-density standard cells
+    "met2.pitch": 460,
+    "met4.pitch": 920,
 }
 
 
