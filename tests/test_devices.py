@@ -3,11 +3,12 @@
 import klayout.db as kdb
 import pytest
 
+from guidearray.layout.build import build
 from guidearray.layout.draw import layer
 from guidearray.layout.mosfet import check_size, draw_mosfet, gate_pad_width
-from guidearray.layout.rules import LAYERS, LayoutError, for_kit, to_nm
+from guidearray.layout.rules import LAYERS, LayoutError, RULES, for_kit, to_nm
 from guidearray.layout.tap import TAP_WIDTH, draw_guard_ring, draw_tap_strip
-from guidearray.layout.vias import metal_pad_side, square_pad, via_stack
+from guidearray.layout.vias import metal_pad_side, via_stack
 
 
 def region(cell, name):
@@ -61,11 +62,6 @@ def test_pfet_sits_in_its_well(cell):
 
 # larger of two sizes, in both orders
 
-def test_square_pad_takes_larger_in_both_orders():
-    assert square_pad([290, 320]) == 320
-    assert square_pad([320, 290]) == 320
-
-
 def test_pad_side_same_in_both_orders():
     assert metal_pad_side("met1", ["mcon", "via"]) == metal_pad_side("met1", ["via", "mcon"]) == 320
 
@@ -100,8 +96,8 @@ def test_garbled_fingers_fail(fingers):
 
 
 def test_missing_width_fails(cell):
-    with pytest.raises(TypeError):
-        draw_mosfet(cell, "nfet_01v8", l=0.5)
+    with pytest.raises(LayoutError, match="nfet_01v8 W must be a number"):
+        draw_mosfet(cell, "nfet_01v8", None, 0.5)
 
 
 def test_unknown_device_fails():
@@ -132,17 +128,6 @@ def test_tap_strip_of_unknown_kind_fails(cell):
         draw_tap_strip(cell, 0, 0, 2000, TAP_WIDTH, "x")
 
 
-def test_guard_ring_is_closed(cell):
-    inner = kdb.Box(0, 0, 5000, 4000)
-    outer = draw_guard_ring(cell, inner)
-    ring = region(cell, "tap").merged()
-    assert ring.count() == 1
-    assert next(ring.each()).holes() == 1
-    assert (kdb.Region(outer) - kdb.Region(inner) - ring).is_empty()
-    assert (kdb.Region(outer) - kdb.Region(inner) - region(cell, "met1")).area() > 0
-    assert region(cell, "licon1").count() > 20
-
-
 @pytest.mark.parametrize("top", ["met1", "met2", "met3", "met4"])
 def test_via_stack_reaches_each_metal(cell, top):
     pads = via_stack(cell, 0, 0, "poly", top)
@@ -164,3 +149,156 @@ def test_via_stack_unknown_direction_fails(cell):
 def test_layer_table_has_pins_for_every_metal():
     for metal in ("li1", "met1", "met2", "met3", "met4"):
         assert metal + ".pin" in LAYERS and metal + ".label" in LAYERS
+
+
+# guard ring
+
+CONTACTS = {"licon1": ("tap", "li1"), "mcon": ("li1", "met1")}
+SIZE = {"licon1": RULES["licon.size"], "mcon": RULES["mcon.size"]}
+PITCH = {"licon1": SIZE["licon1"] + RULES["licon.space"], "mcon": SIZE["mcon"] + RULES["mcon.space"]}
+
+
+def own(cell, name):
+    """Shapes of one layer drawn in the cell itself, not in its children."""
+    return kdb.Region(cell.shapes(layer(cell, name))).merged()
+
+
+def hole_boxes(polygon):
+    return [kdb.Polygon(list(polygon.each_point_hole(index))).bbox() for index in range(polygon.holes())]
+
+
+def tap_ring(cell):
+    """Return the closed tap ring of the cell as (band, inner box), or None."""
+    for polygon in own(cell, "tap").each():
+        if polygon.holes() == 1:
+            return kdb.Region(polygon), hole_boxes(polygon)[0]
+    return None
+
+
+def runs_all_round(region, inner):
+    """True when some polygon of the region encircles the box inner."""
+    return any((kdb.Region(inner) - kdb.Region(hole)).is_empty()
+               for polygon in region.merged().each() for hole in hole_boxes(polygon))
+
+
+def ring_problems(cell):
+    """List what keeps the cell's guard ring from being a closed ring of tap, li1 and met1 with its contacts on it."""
+    found = tap_ring(cell)
+    if found is None:
+        return ["no closed tap ring"]
+    band, inner = found
+    problems = []
+    for name in ("li1", "met1"):
+        if not runs_all_round(own(cell, name) & band, inner):
+            problems.append(f"{name} does not run all round the ring")
+    for cut, (below, above) in CONTACTS.items():
+        cuts = own(cell, cut) & band
+        if cuts.is_empty():
+            problems.append(f"no {cut} on the ring")
+        for name in (below, above):
+            loose = cuts - own(cell, name)
+            if not loose.is_empty():
+                problems.append(f"{loose.count()} {cut} not covered by {name}")
+    return problems
+
+
+def along_ring(middle, point):
+    """Distance from the lower-left corner of the box middle, anticlockwise along its edge, to a point on it."""
+    sides = {"bottom": abs(point.y - middle.bottom), "right": abs(point.x - middle.right),
+             "top": abs(point.y - middle.top), "left": abs(point.x - middle.left)}
+    side = min(sides, key=sides.get)
+    width, height = middle.width(), middle.height()
+    if side == "bottom":
+        return point.x - middle.left
+    if side == "right":
+        return width + point.y - middle.bottom
+    if side == "top":
+        return width + height + middle.right - point.x
+    return 2 * width + height + middle.top - point.y
+
+
+def contact_gaps(cell):
+    """List every contact of the ring off its centre line, and every gap between contacts wider than one pitch."""
+    band, inner = tap_ring(cell)
+    half = (band.bbox().width() - inner.width()) // 4
+    middle = inner.enlarged(half, half)
+    length = 2 * (middle.width() + middle.height())
+    problems = []
+    for cut in CONTACTS:
+        centres = [polygon.bbox().center() for polygon in (own(cell, cut) & band).each()]
+        for centre in centres:
+            if min(abs(centre.x - middle.left), abs(centre.x - middle.right),
+                   abs(centre.y - middle.bottom), abs(centre.y - middle.top)) > 0:
+                problems.append(f"{cut} at ({centre.x}, {centre.y}) is off the ring's centre line")
+        places = sorted((along_ring(middle, centre), centre) for centre in centres)
+        for (place, centre), (following, _) in zip(places, places[1:] + places[:1]):
+            gap = (following - place) % length - SIZE[cut]
+            if gap > PITCH[cut]:
+                problems.append(f"{cut} gap of {gap} nm after ({centre.x}, {centre.y})")
+    return problems
+
+
+def drawn_ring(name):
+    """A layout holding a guard ring drawn on its own, or the unit slice with its ring."""
+    if name == "unit_slice":
+        layout = build("unit_slice", 2, 1)
+        return layout, layout.top_cell()
+    width, height = (int(size) for size in name.split("x"))
+    layout = kdb.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("ring")
+    draw_guard_ring(top, kdb.Box(0, 0, width, height))
+    return layout, top
+
+
+RINGS = ["5000x4000", "5100x4100", "unit_slice"]
+
+
+@pytest.mark.parametrize("name", RINGS)
+def test_drawn_ring_is_closed(name):
+    _, top = drawn_ring(name)
+    assert ring_problems(top) == []
+
+
+@pytest.mark.xfail(strict=True, reason="each side of the ring centres its own row of contacts, so the slack of two "
+                                       "rows meets at every corner and leaves a gap of 0.38 to 0.52 um there, "
+                                       "wider than one pitch")
+@pytest.mark.parametrize("name", RINGS)
+def test_drawn_ring_contacts_evenly_spaced(name):
+    _, top = drawn_ring(name)
+    assert contact_gaps(top) == []
+
+
+# the ring check on planted faults, each made in a copy of a drawn ring
+
+@pytest.mark.parametrize("name", RINGS)
+def test_ring_check_reports_missing_met1(name):
+    layout, top = drawn_ring(name)
+    copy = layout.dup()
+    planted = copy.cell(top.name)
+    shapes = planted.shapes(layer(planted, "met1"))
+    ring = [shape for shape in shapes.each() if shape.is_polygon() and shape.polygon.holes()]
+    assert len(ring) == 1
+    shapes.erase(ring[0])
+    problems = ring_problems(planted)
+    assert ring_problems(top) == []
+    assert "met1 does not run all round the ring" in problems
+    assert not any(problem.startswith("li1") for problem in problems)
+
+
+@pytest.mark.parametrize("name", RINGS)
+@pytest.mark.parametrize("cut", ["licon1", "mcon"])
+def test_ring_check_reports_missing_contact(name, cut):
+    layout, top = drawn_ring(name)
+    copy = layout.dup()
+    planted = copy.cell(top.name)
+    _, inner = tap_ring(planted)
+    shapes = planted.shapes(layer(planted, cut))
+    bottom_row = sorted((shape for shape in shapes.each() if shape.bbox().top < inner.bottom),
+                        key=lambda shape: shape.bbox().left)
+    middle = bottom_row[len(bottom_row) // 2]
+    before = bottom_row[len(bottom_row) // 2 - 1].bbox().center()
+    shapes.erase(middle)
+    new = set(contact_gaps(planted)) - set(contact_gaps(top))
+    gap = 2 * PITCH[cut] - SIZE[cut]
+    assert new == {f"{cut} gap of {gap} nm after ({before.x}, {before.y})"}

@@ -30,17 +30,9 @@ LI1_PAD_LENGTH = up_to_grid(max(R["licon.size"] + 2 * R["li1.enclose_end"], -(-R
 MET1_TRACK = R["mcon.size"] + 2 * R["met1.enclose_mcon_end"]
 
 
-def square_pad(sizes):
-    """Side of a square pad that holds every cut, as the largest of the needed sides."""
-    if not sizes:
-        raise LayoutError("a pad needs at least one cut")
-    return max(sizes)
-
-
 def metal_pad_side(metal, cuts):
     """Side of a square metal pad holding the given cuts, with its area rule met."""
-    sides = [CUT_SIZE[cut] + 2 * max(ENCLOSURE[(metal, cut)]) for cut in cuts]
-    side = square_pad(sides)
+    side = max(CUT_SIZE[cut] + 2 * max(ENCLOSURE[(metal, cut)]) for cut in cuts)
     while side * side < MIN_AREA[metal]:
         side += 2 * GRID
     return side
