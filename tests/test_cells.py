@@ -1,12 +1,13 @@
 """Cell layouts"""
 
+import tomllib
 from pathlib import Path
 
 import klayout.db as kdb
 import pytest
 
 from guidearray.cli import main
-from guidearray.layout.build import build, segment_size
+from guidearray.layout.build import CELLS, build, library_cells, segment_size
 from guidearray.layout.draw import layer
 from guidearray.layout.rules import LayoutError
 from guidearray.layout.segment import draw_segment
@@ -40,6 +41,31 @@ def labels(cell):
         for shape in cell.shapes(layer(cell, metal + ".label")).each():
             found[shape.text.string] = metal
     return found
+
+
+# cell list from the signoff configuration
+
+def test_cell_list_is_the_signoff_list():
+    with open(ROOT / "signoff" / "dac6.toml", "rb") as config:
+        assert CELLS == tuple(tomllib.load(config)["library"]["cells"])
+
+
+@pytest.mark.parametrize("case, message", [
+    ("layout_garbled.toml", "cannot read the cell list"),
+    ("layout_no_cells.toml", "must be a list of cell names"),
+    ("layout_unknown_cell.toml", "names 'nocell', which is not drawn here"),
+    ("layout_repeated_cell.toml", "names a cell twice"),
+    ("layout_missing.toml", "no such signoff configuration"),
+])
+def test_bad_cell_list_fails_in_one_line(case, message):
+    with pytest.raises(LayoutError, match=message) as error:
+        library_cells(CASES / case)
+    assert case in str(error.value) and len(str(error.value).splitlines()) == 1
+
+
+def test_unknown_cell_fails():
+    with pytest.raises(LayoutError, match="unknown cell 'nocell'"):
+        build("nocell", 2, 1)
 
 
 # segment size from the netlist

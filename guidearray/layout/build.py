@@ -1,6 +1,7 @@
 """GDS of the drawn cells"""
 
 import re
+import tomllib
 from pathlib import Path
 
 import klayout.db as kdb
@@ -10,8 +11,10 @@ from .rules import LayoutError
 from .sw_cell import PORTS as SWITCH_PORTS, draw_sw_cell
 from .unit_slice import draw_unit_slice
 
-CELLS = ("sw_cell", "unit_slice")
 SIZE = re.compile(r"\b([wl])\s*=\s*([0-9.eE+-]+)(?=\s|$)")
+
+# The signed-off cells are listed once, in the signoff configuration at the project's root.
+CONFIG = Path(__file__).resolve().parent.parent.parent / "signoff" / "dac6.toml"
 
 
 def segment_size(path):
@@ -35,19 +38,51 @@ def new_layout():
     return layout
 
 
+def draw_switch_top(layout, w, l):
+    """Draw the switch cell on its own, with its pins labelled."""
+    switch = draw_sw_cell(layout)
+    for port in SWITCH_PORTS:
+        metal = "met1" if port in ("VDD", "VSS") else "met2"
+        pin(switch.cell, metal, port, switch.pins[port])
+
+
+DRAWN = {"sw_cell": draw_switch_top, "unit_slice": draw_unit_slice}
+
+
+def library_cells(path=CONFIG):
+    """Return the cells of [library] cells in the signoff configuration, each one a cell drawn here."""
+    path = Path(path)
+    if not path.is_file():
+        raise LayoutError(f"{path}: no such signoff configuration, so there is no cell list")
+    try:
+        config = tomllib.loads(path.read_text())
+    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
+        raise LayoutError(f"{path}: cannot read the cell list ({' '.join(str(error).split())})") from None
+
+    # check the list and every name in it
+    library = config.get("library")
+    cells = library.get("cells") if isinstance(library, dict) else None
+    if not isinstance(cells, list) or not cells or not all(isinstance(cell, str) for cell in cells):
+        raise LayoutError(f"{path}: [library] cells must be a list of cell names")
+    for cell in cells:
+        if cell not in DRAWN:
+            raise LayoutError(f"{path}: [library] cells names '{cell}', which is not drawn here "
+                              f"(drawn cells are {', '.join(DRAWN)})")
+    if len(set(cells)) != len(cells):
+        raise LayoutError(f"{path}: [library] cells names a cell twice")
+    return tuple(cells)
+
+
+# read the signed-off cells once, on import
+CELLS = library_cells()
+
+
 def build(name, w, l):
     """Return a layout holding the named cell as its top cell."""
+    if name not in DRAWN:
+        raise LayoutError(f"unknown cell '{name}': drawn cells are {', '.join(DRAWN)}")
     layout = new_layout()
-    if name == "sw_cell":
-        switch = draw_sw_cell(layout)
-        for port in SWITCH_PORTS:
-            box = switch.pins[port]
-            metal = "met1" if port in ("VDD", "VSS") else "met2"
-            pin(switch.cell, metal, port, box)
-    elif name == "unit_slice":
-        draw_unit_slice(layout, w, l)
-    else:
-        raise LayoutError(f"unknown cell '{name}': drawn cells are {', '.join(CELLS)}")
+    DRAWN[name](layout, w, l)
     return layout
 
 

@@ -1,0 +1,3 @@
+[library]
+cells = ["sw_cell", "unit_slice"
+layout = "build/gds/{cell}.gds"

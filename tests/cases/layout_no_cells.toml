@@ -1,0 +1,3 @@
+[library]
+layout = "build/gds/{cell}.gds"
+schematic = "cells/{cell}.spice"

@@ -1,0 +1,2 @@
+[library]
+cells = ["sw_cell", "unit_slice", "sw_cell"]

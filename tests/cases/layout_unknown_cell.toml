@@ -1,0 +1,3 @@
+[library]
+cells = ["sw_cell", "nocell"]
+layout = "build/gds/{cell}.gds"
