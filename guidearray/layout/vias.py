@@ -23,8 +23,8 @@ MIN_AREA = {"met1": R["met1.area"], "met2": R["met2.area"], "met3": R["met3.area
 
 # li.5 and li.6: an li1 pad of the least width encloses its contact at both ends and has the least area
 LI1_PAD_WIDTH = R["li1.width"]
-LI1_PAD_LENGTH = up_to_grid(max(R["licon.size"] + 2 * R["li1.enclose_end"], -(-R["li1.area"] // LI1_PAD_WIDTH)),
-                            2 * GRID)
+LI1_PAD_LENGTH = up_to_grid(max(R["licon.size"] + 2 * R["li1.enclose_end"],
+                                -(-R["li1.area"] // LI1_PAD_WIDTH)), 2 * GRID)
 
 # m1.5: a met1 track over a row of mcons encloses them by the end rule on both sides
 MET1_TRACK = R["mcon.size"] + 2 * R["met1.enclose_mcon_end"]
