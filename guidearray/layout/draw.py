@@ -2,7 +2,10 @@
 
 import klayout.db as kdb
 
-from .rules import LAYERS
+from .rules import GRID, LAYERS, on_grid
+
+# A shape that joins another overlaps it by two grid steps, so that the join never rests on a shared edge.
+OVERLAP = 2 * GRID
 
 
 def layer(cell, name):
@@ -30,7 +33,7 @@ def cut_positions(start, stop, size, space):
         return []
     span = count * size + (count - 1) * space
     slack = stop - start - span
-    first = start + (slack // 2) // 5 * 5
+    first = start + on_grid(slack // 2)
     return [first + index * (size + space) for index in range(count)]
 
 
