@@ -372,3 +372,62 @@ def test_table_writes_negative_exponent_once():
     result = json.loads(FIXTURE.read_text())
     result["vt_fit"]["length_exponent"] = -0.055
     assert "^--" not in mismatch.table(result)
+
+
+# seeds that ngspice would skip
+
+@pytest.mark.parametrize("seed, taken", [(0, False), (-1, False), (1, True), (2147483647, True), (2147483648, False),
+                                          (7.0, False), ("7", False), (True, False)],
+                         ids=["0", "-1", "1", "2^31-1", "2^31", "7.0", "text_7", "true"])
+def test_seed_range(tmp_path, monkeypatch, seed, taken):
+    # an ngspice that fails at once shows whether the seed got past the check
+    monkeypatch.setenv("NGSPICE", str(CASES / "fake_ngspice_fails.sh"))
+    expected = SpiceError if taken else MismatchError
+    with pytest.raises(expected, match="exited with 1" if taken else "--seed must be an integer from 1 to 2147483647"):
+        mismatch.measure("nfet_01v8", 2, seed, run_root=tmp_path / "run", quiet=True)
+
+
+# fields of a fit file
+
+@pytest.mark.parametrize("case, message", [
+    ("fit_avt_text.json", 'A_VT_mV_um is the text "5.47", not a number'),
+    ("fit_seed_text.json", 'seed is the text "seven", not an integer'),
+    ("fit_seed_zero.json", "seed is 0, but must be from 1 to 2147483647"),
+    ("fit_runs_bool.json", "runs is true, not an integer"),
+    ("fit_runs_fraction.json", "runs is 40.5, not an integer"),
+    ("fit_geometries_object.json", "geometries is a JSON object, not a list"),
+    ("fit_width_text.json", 'geometries[3].w_um is the text "0.42", not a number'),
+    ("fit_beta_fit_list.json", "beta_fit is a list of 3 values, not a JSON object"),
+    ("fit_top_list.json", "not a mismatch fit, it holds a list of 2 values, not a JSON object"),
+    ("mismatch_no_fit.json", 'vt_fit.A is the text "five", not a number'),
+])
+def test_fit_field_of_the_wrong_kind_fails(case, message):
+    with pytest.raises(MismatchError) as caught:
+        mismatch.load(CASES / case)
+    assert str(caught.value) == f"{CASES / case}: {message}"
+
+
+def test_whole_fit_case_loads():
+    fit = mismatch.load(CASES / "fit_whole.json")
+    assert fit["runs"] == 40 and fit["seed"] == 7 and len(fit["geometries"]) == 16
+
+
+@pytest.mark.parametrize("key, value, message", [
+    ("device", 7, "device is 7, not a text"),
+    ("runs", 1, "runs is 1, but must be at least 2"),
+    ("A_beta_pct_um", float("nan"), "A_beta_pct_um is NaN, not a number"),
+    ("correlation_dvt_dbeta", None, "correlation_dvt_dbeta is null, not a number"),
+    ("geometries", [], "geometries holds 0 values, but must hold at least 4"),
+])
+def test_fit_field_checks(tmp_path, key, value, message):
+    fit = json.loads((CASES / "fit_whole.json").read_text())
+    fit[key] = value
+    path = tmp_path / "fit.json"
+    path.write_text(json.dumps(fit))
+    with pytest.raises(MismatchError) as caught:
+        mismatch.load(path)
+    assert str(caught.value) == f"{path}: {message}"
+
+
+def test_default_fit_name_holds_runs_and_seed():
+    assert mismatch.default_name("nfet_01v8", 40, 7) == "nfet_01v8_runs40_seed7.json"

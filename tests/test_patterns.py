@@ -381,3 +381,154 @@ def test_command_writes_the_placement_and_its_map(tmp_path, capsys, pattern):
     written = patterns.load(tmp_path / f"{pattern}.json")
     assert written == json.loads(json.dumps(patterns.place(pattern, 63, 1, CELL)))
     assert (tmp_path / f"{pattern}.png").read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+
+
+# unit counts of the hex pattern
+
+@pytest.mark.parametrize("units, nearest", [(62, (31, 63)), (64, (63, 127)), (2, (1, 3)), (30, (15, 31))])
+def test_hex_refuses_a_count_that_is_not_one_less_than_a_power_of_two(units, nearest):
+    with pytest.raises(PlacementError, match=rf"--units cannot be {units}: the nearest are {nearest[0]} and {nearest[1]}"):
+        patterns.place("hex", units, 1, CELL)
+
+
+@pytest.mark.parametrize("units", [1, 3, 7, 15, 31])
+def test_hex_places_one_less_than_a_power_of_two(units):
+    placement = patterns.place("hex", units, 1, CELL)
+    assert len(orbits(placement)) == units + 1
+
+
+def test_load_refuses_a_hex_count_the_pattern_cannot_hold():
+    with pytest.raises(PlacementError, match="units cannot be 2: the nearest are 1 and 3"):
+        patterns.load(CASES / "placement_hex_two_units.json")
+
+
+# overlapping cells
+
+def test_abutting_cells_load():
+    # the hand case has cells of exactly its pitch, 2000 by 1000 nm
+    placement = patterns.load(CASES / "placement_hand.json")
+    assert placement["pitch_source"]["cell_nm"] == placement["pitch_nm"]
+
+
+def test_overlap_names_both_slots():
+    with pytest.raises(PlacementError) as caught:
+        patterns.load(CASES / "placement_overlap.json")
+    message = str(caught.value)
+    print(message)
+    assert "overlap by 100 nm" in message
+    assert "slots[0] (reference segment 0 at 0, 0 nm)" in message
+    assert "slots[1] (unit 0, segment 0 at 1900, 0 nm)" in message
+
+
+@pytest.mark.parametrize("order", ["forward", "reversed"])
+@pytest.mark.parametrize("shift, depth", [(0, None), (1, 1), (100, 100)], ids=["abutting", "1nm", "100nm"])
+def test_overlap_of_hand_cells_in_both_orders(tmp_path, order, shift, depth):
+    data = json.loads((CASES / "placement_hand.json").read_text())
+    data["slots"][1]["x_nm"] -= shift
+    if order == "reversed":
+        data["slots"].reverse()
+    path = tmp_path / "placement.json"
+    path.write_text(json.dumps(data))
+    if depth is None:
+        patterns.load(path)
+    else:
+        with pytest.raises(PlacementError, match=f"overlap by {depth} nm"):
+            patterns.load(path)
+
+
+def test_overlap_in_y_is_found(tmp_path):
+    data = json.loads((CASES / "placement_hand.json").read_text())
+    data["slots"][2]["y_nm"] -= 1
+    path = tmp_path / "placement.json"
+    path.write_text(json.dumps(data))
+    with pytest.raises(PlacementError, match="overlap by 1 nm"):
+        patterns.load(path)
+
+
+def test_hex_slot_moved_onto_its_neighbour_is_refused(tmp_path):
+    # the gap between two cells of a row is the pitch less the cell, so moving one by the gap and 100 nm overlaps
+    placement = patterns.place("hex", 63, 1, CELL)
+    slot = next(item for item in placement["slots"] if item["unit"] == 0 and item["segment"] == 0)
+    slot["x_nm"] += placement["pitch_nm"][0] - CELL[0] + 100
+    path = tmp_path / "hex.json"
+    path.write_text(json.dumps(placement))
+    with pytest.raises(PlacementError, match="overlap by 100 nm"):
+        patterns.load(path)
+
+
+# fields of a placement file
+
+@pytest.mark.parametrize("case, message", [
+    ("placement_units_text.json", 'units is the text "3", not an integer'),
+    ("placement_cell_text.json", 'pitch_source.cell_nm[0] is the text "2000", not an integer'),
+    ("placement_cell_fraction.json", "pitch_source.cell_nm[0] is 2000.7, not an integer"),
+    ("placement_slots_object.json", "slots is a JSON object, not a list"),
+    ("placement_top_list.json", "not a placement file, it holds a list of 2 values, not a JSON object"),
+])
+def test_placement_field_of_the_wrong_kind_fails(case, message):
+    with pytest.raises(PlacementError) as caught:
+        patterns.load(CASES / case)
+    assert f"{CASES / case}: {message}" == str(caught.value)
+
+
+@pytest.mark.parametrize("field, value, message", [
+    (("units",), True, "units is true, not an integer"),
+    (("units",), 0, "units is 0, but must be at least 1"),
+    (("segments_per_unit",), 2, "segments_per_unit is 2, but pattern simple has 1"),
+    (("pitch_nm",), [2000], "pitch_nm holds 1 value, not 2"),
+    (("pitch_nm", 1), 0, "pitch_nm[1] is 0, but must be at least 1"),
+    (("centroid_nm", 0), None, "centroid_nm[0] is null, not an integer"),
+    (("rim_nm",), "far", 'rim_nm is the text "far", not a number'),
+    (("sequence", 1), 2.0, "sequence[1] is 2.0, not an integer"),
+    (("slots", 1, "role"), "spare", 'slots[1].role is the text "spare", not one of active, reference, dummy'),
+    (("slots", 1, "unit"), "0", 'slots[1].unit is the text "0", not an integer'),
+    (("slots", 1, "unit"), 3, "slots[1].unit is 3, but must be from 0 to 2"),
+    (("slots", 0, "unit"), 1, "slots[0].unit is 1, but a reference slot has null"),
+    (("slots", 0, "segment"), -1, "slots[0].segment is -1, but must be from 0 to 0"),
+    (("slots", 2, "x_nm"), 0.5, "slots[2].x_nm is 0.5, not an integer"),
+    (("pattern",), "nopattern", 'pattern is the text "nopattern", not one of simple, centroid, circ2, hex'),
+], ids=lambda value: None)
+def test_placement_field_checks(tmp_path, field, value, message):
+    data = json.loads((CASES / "placement_hand.json").read_text())
+    parent = data
+    for key in field[:-1]:
+        parent = parent[key]
+    parent[field[-1]] = value
+    path = tmp_path / "placement.json"
+    path.write_text(json.dumps(data))
+    with pytest.raises(PlacementError) as caught:
+        patterns.load(path)
+    assert str(caught.value) == f"{path}: {message}"
+
+
+def test_missing_field_is_named(tmp_path):
+    data = json.loads((CASES / "placement_hand.json").read_text())
+    del data["pitch_source"]["cell_nm"]
+    path = tmp_path / "placement.json"
+    path.write_text(json.dumps(data))
+    with pytest.raises(PlacementError, match=r"pitch_source.cell_nm is missing"):
+        patterns.load(path)
+
+
+def test_truncated_placement_says_where_it_breaks_off():
+    with pytest.raises(PlacementError, match="not a placement file, its JSON breaks off at line"):
+        patterns.load(CASES / "placement_garbled.json")
+
+
+# segment cells of the sizing
+
+@pytest.mark.parametrize("case, message", [
+    ("sizing_cell_text.json", 'segment.cell_nm[0] is the text "2500", not an integer'),
+    ("sizing_cell_fraction.json", "segment.cell_nm[0] is 2500.7, not an integer"),
+])
+def test_place_refuses_a_cell_that_is_not_whole_nm(tmp_path, capsys, case, message):
+    assert place_command(tmp_path, "--pattern", "hex", sizing=CASES / case) == 1
+    error = capsys.readouterr().err.strip()
+    assert message in error and len(error.splitlines()) == 1
+    assert not list(tmp_path.iterdir())
+
+
+@pytest.mark.parametrize("cell", [("2500", 1780), (2500.7, 1780), (True, 1780), (2500,)])
+def test_place_refuses_a_cell_it_would_coerce(cell):
+    with pytest.raises(PlacementError, match="segment cell"):
+        patterns.place("hex", 63, 1, cell)

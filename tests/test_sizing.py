@@ -536,3 +536,73 @@ def test_bad_input_exits_with_one_line(tmp_path, capsys, monkeypatch, lvt_fit, a
     assert len(error.splitlines()) == 1, error
     assert message in error, error
     assert not (tmp_path / "out").exists() and not (tmp_path / "sizing.md").exists()
+
+
+# inputs checked before the first simulation
+
+@pytest.mark.parametrize("case, message", [
+    ("fit_avt_text.json", 'A_VT_mV_um is the text "5.47", not a number'),
+    ("fit_seed_text.json", 'seed is the text "seven", not an integer'),
+])
+def test_fit_is_checked_before_any_simulation(tmp_path, monkeypatch, case, message):
+    monkeypatch.setenv("NGSPICE", str(FAILING_NGSPICE))
+    with pytest.raises(MismatchError, match=message):
+        sizing.size(6, IUNIT, 0.99, 1.0, "hex", CASES / case, run_root=tmp_path / "run",
+                    cache_root=tmp_path / "gmid", quiet=True)
+    assert not (tmp_path / "run").exists()
+
+
+def test_missing_switch_cell_is_found_before_any_simulation(tmp_path, monkeypatch):
+    monkeypatch.setenv("NGSPICE", str(FAILING_NGSPICE))
+    with pytest.raises(SizingError, match="sw_cell.spice"):
+        sizing.size(6, IUNIT, 0.99, 1.0, "hex", CASES / "fit_whole.json", cells=tmp_path / "nocells",
+                    run_root=tmp_path / "run", cache_root=tmp_path / "gmid", quiet=True)
+    assert not (tmp_path / "run").exists()
+
+
+@pytest.mark.parametrize("case, message", [
+    ("sizing_segment_list.json", "segment is a list of 2 values, not a JSON object"),
+    ("sizing_width_text.json", 'segment.w_um is the text "0.75", not a number'),
+    ("sizing_garbled.json", "not a sizing, its JSON breaks off at line 1"),
+])
+def test_sizing_field_of_the_wrong_kind_fails(case, message):
+    with pytest.raises(SizingError) as caught:
+        sizing.load(CASES / case)
+    assert str(caught.value).startswith(f"{CASES / case}: {message}")
+
+
+@pytest.mark.parametrize("case, message", [
+    ("sizing_cell_text.json", 'segment.cell_nm[0] is the text "2500", not an integer'),
+    ("sizing_cell_fraction.json", "segment.cell_nm[0] is 2500.7, not an integer"),
+    ("sizing_no_cell.json", "segment.cell_nm is missing"),
+    ("sizing_cell_not_number.json", 'segment.cell_nm[0] is the text "wide", not an integer'),
+])
+def test_segment_cell_checks(case, message):
+    with pytest.raises(SizingError) as caught:
+        sizing.segment_cell(CASES / case)
+    assert str(caught.value) == f"{CASES / case}: {message}"
+
+
+def test_default_fit_is_that_of_the_default_mismatch_command():
+    assert sizing.DEFAULT_FIT == "build/mismatch/nfet_01v8_runs40_seed7.json"
+
+
+# levels of the unit bench
+
+def bench_result(levels):
+    return {"vcas_V": 1.3, "chosen": {"corners": {name: {"outp_V": value} for name, value in levels}}}
+
+
+@pytest.mark.parametrize("levels", [
+    [("tt", 1.169), ("ss", 0.8587), ("ff_high_res", 0.8584)],
+    [("ff_high_res", 0.8584), ("ss", 0.8587), ("tt", 1.169)],
+], ids=["lowest_last", "lowest_first"])
+def test_unit_bench_takes_the_lowest_outp(levels):
+    text = sizing_report.unit_bench(bench_result(levels))
+    assert ".param vcas_v=1.3\n" in text
+    assert ".param outp_fs_v=0.858\n" in text
+
+
+def test_unit_bench_rounds_to_the_mv():
+    text = sizing_report.unit_bench(bench_result([("ss", 0.8595001), ("tt", 1.2)]))
+    assert ".param outp_fs_v=0.860\n" in text

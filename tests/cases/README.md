@@ -1,0 +1,3 @@
+# Test cases
+
+The inputs here are written for the tests. The `fit_*.json` files are the exception: `fit_cases.py` writes them from the 40-run mismatch fixture, each with one field broken (`fit_whole.json` keeps every field), and you rerun it after a change to that fixture. `placement_hex_two_units.json` was cut down from a 3-unit hex placement by dropping unit 2. `cli_bad_arguments.txt` holds one refused command a line, read by `tests/test_cli.py`.
