@@ -51,10 +51,7 @@ def size_command(args):
 
 
 def place_command(args):
-    result, _, _ = sizing.load(args.sizing)
-    cell = result["segment"].get("cell_nm")
-    if not (isinstance(cell, list) and len(cell) == 2):
-        raise sizing.SizingError(f"{args.sizing}: no segment cell size")
+    cell = sizing.segment_cell(args.sizing)
     placement = patterns.place(args.pattern, args.units, args.dummies, cell)
     path = patterns.write(placement, args.out)
     picture = plots.placement_map(placement, Path(args.out) / f"{args.pattern}.png")

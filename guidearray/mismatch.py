@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import spice
+from . import fields, spice
 
 # devices the fit can drive, all n-type and measured with the source on ground
 DEVICES = ("nfet_01v8", "nfet_01v8_lvt")
@@ -17,6 +17,8 @@ WIDTHS = (0.42, 1.0, 2.0, 4.0)
 LENGTHS = (0.5, 1.0, 2.0, 4.0)
 VDRAIN = 1.0
 VGATES = (0.8, 1.0)
+# ngspice skips a seed outside this range and draws a new one each run
+SEEDS = (1, 2147483647)
 
 
 class MismatchError(Exception):
@@ -263,22 +265,24 @@ def write(result, path):
 
 
 def load(path):
-    path = Path(path)
-    if not path.is_file():
-        raise MismatchError(f"{path}: no mismatch fit, run 'guidearray mismatch' first")
-    try:
-        result = json.loads(path.read_text())
-        for key in ("device", "vt_fit", "beta_fit", "correlation_dvt_dbeta", "geometries"):
-            result[key]
-        for row in result["geometries"]:
-            for key in ("w_um", "l_um", "log_sigma_vt", "log_sigma_beta", "correlation_dvt_dbeta"):
-                float(row[key])
-        for fit in (result["vt_fit"], result["beta_fit"]):
-            for key in ("A", "width_exponent", "length_exponent"):
-                float(fit[key])
-    except (ValueError, KeyError, TypeError):
-        raise MismatchError(f"{path}: not a mismatch fit") from None
-    return result
+    """Read a fit and check every field that the sizing uses."""
+    fit = fields.read(path, MismatchError, "mismatch fit", missing="no mismatch fit, run 'guidearray mismatch' first")
+    fit["device"].text()
+    fit["runs"].integer(low=2)
+    fit["seed"].integer(*SEEDS)
+    for name in ("vt_fit", "beta_fit"):
+        for key in ("A", "width_exponent", "length_exponent"):
+            fit[name][key].number()
+    fit["correlation_dvt_dbeta"].number(-1, 1)
+    fit["A_VT_mV_um"].positive()
+    fit["A_beta_pct_um"].number()
+    for row in fit["geometries"].items(least=4):
+        row["w_um"].positive()
+        row["l_um"].positive()
+        row["log_sigma_vt"].number()
+        row["log_sigma_beta"].number()
+        row["correlation_dvt_dbeta"].number(-1, 1)
+    return fit.value
 
 
 def table(result):

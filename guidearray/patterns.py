@@ -4,6 +4,7 @@ import json
 import math
 from pathlib import Path
 
+from . import fields
 from .arrays import PATTERNS, ROLES, SEGMENTS
 from .layout.rules import RULES
 
@@ -171,12 +172,10 @@ def place(pattern, units=63, dummies=1, cell_nm=(2000, 2000)):
         raise PlacementError(f"--units must be a positive integer, not {units!r}")
     if not isinstance(dummies, int) or isinstance(dummies, bool) or dummies < 0:
         raise PlacementError(f"--dummies must be zero or a positive integer, not {dummies!r}")
-    try:
-        cell_w, cell_h = (int(value) for value in cell_nm)
-    except (TypeError, ValueError):
-        raise PlacementError(f"segment cell {cell_nm!r} is not a size in nm") from None
-    if cell_w <= 0 or cell_h <= 0:
-        raise PlacementError(f"segment cell {cell_nm} is not a size")
+    whole = [isinstance(value, int) and not isinstance(value, bool) for value in cell_nm]
+    if len(whole) != 2 or not all(whole) or min(cell_nm) <= 0:
+        raise PlacementError(f"segment cell {list(cell_nm)!r} is not two positive integers in nm")
+    cell_w, cell_h = cell_nm
 
     if pattern == "hex":
         return place_hex(units, dummies, cell_w, cell_h)
@@ -366,30 +365,39 @@ def write(placement, folder):
 
 def load(path):
     """Read a placement file and check that it is whole."""
-    path = Path(path)
-    if not path.is_file():
-        raise PlacementError(f"{path}: no such placement file")
-    try:
-        placement = json.loads(path.read_text())
-        pattern = placement["pattern"]
-        units = int(placement["units"])
-        segments = int(placement["segments_per_unit"])
-        sequence = [int(unit) for unit in placement["sequence"]]
-        centre = placement["centroid_nm"]
-        pitch = placement["pitch_nm"]
-        float(placement["rim_nm"])
-        numbers = list(centre) + list(pitch)
-        for slot in placement["slots"]:
-            numbers += [slot["x_nm"], slot["y_nm"]]
-            if slot["role"] not in ROLES:
-                raise ValueError(slot["role"])
-        # coordinates are integers on the layout grid, never rounded here
-        if not all(isinstance(value, int) and not isinstance(value, bool) for value in numbers):
-            raise ValueError("a coordinate is not an integer in nm")
-        if len(pitch) != 2 or min(pitch) <= 0:
-            raise ValueError("pitch_nm")
-    except (ValueError, KeyError, TypeError) as error:
-        raise PlacementError(f"{path}: not a placement file ({error})") from None
+    data = fields.read(path, PlacementError, "placement file", missing="no such placement file")
+
+    # fields, each of its own kind
+    pattern = data["pattern"].text(PATTERNS)
+    units = data["units"].integer(low=1)
+    segments = data["segments_per_unit"].integer(low=1)
+    if segments != SEGMENTS[pattern]:
+        data["segments_per_unit"].fail(f"is {segments}, but pattern {pattern} has {SEGMENTS[pattern]}")
+    for value in data["pitch_nm"].items(length=2):
+        value.integer(low=1)
+    for value in data["centroid_nm"].items(length=2):
+        value.integer()
+    data["rim_nm"].number(low=0)
+    for value in data["pitch_source"]["cell_nm"].items(length=2):
+        value.integer(low=1)
+    sequence = [value.integer() for value in data["sequence"].items()]
+    slots = data["slots"].items(least=1)
+    for slot in slots:
+        role = slot["role"].text(ROLES)
+        slot["x_nm"].integer()
+        slot["y_nm"].integer()
+        if role == "active":
+            slot["unit"].integer(0, units - 1)
+            slot["segment"].integer(0, segments - 1)
+        elif role == "reference":
+            slot["unit"].null("a reference slot has null")
+            slot["segment"].integer(0, segments - 1)
+        else:
+            slot["unit"].null("a dummy slot has null")
+            slot["segment"].null("a dummy slot has null")
+    placement = data.value
+
+    # orbits and positions
     if sorted(sequence) != list(range(units)):
         raise PlacementError(f"{path}: the sequence is not a permutation of the {units} units")
     numbers = {}
@@ -406,6 +414,4 @@ def load(path):
     positions = [(slot["x_nm"], slot["y_nm"]) for slot in placement["slots"]]
     if len(set(positions)) != len(positions):
         raise PlacementError(f"{path}: two slots share one position")
-    if len(centre) != 2 or pattern not in PATTERNS:
-        raise PlacementError(f"{path}: not a placement file")
     return placement

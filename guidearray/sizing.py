@@ -8,7 +8,7 @@ from statistics import NormalDist
 
 import numpy as np
 
-from . import mismatch, spice
+from . import fields, mismatch, spice
 from .arrays import SEGMENTS
 from .layout.segment import pitch as segment_pitch
 
@@ -269,6 +269,9 @@ def size(bits, iunit, inl_yield, vout_max, pattern, fit_path=DEFAULT_FIT, cells=
          cache_root="build/gmid", check_units=CHECK_UNITS, trials=YIELD_TRIALS, quiet=False):
     check_request(bits, iunit, inl_yield, vout_max, pattern)
     fit = mismatch.load(fit_path)
+    switch_cell = Path(cells) / "sw_cell.spice"
+    if not switch_cell.is_file():
+        raise SizingError(f"{switch_cell}: no switch cell for the full-scale stack")
     if fit["device"] != DEVICE:
         raise SizingError(f"{fit_path} is a fit of {fit['device']}, the segment is {DEVICE}")
     segments = SEGMENTS[pattern]
@@ -373,12 +376,14 @@ def write(result, folder):
 
 
 def load(path):
-    path = Path(path)
-    if not path.is_file():
-        raise SizingError(f"{path}: no sizing, run 'guidearray size' first")
-    try:
-        result = json.loads(path.read_text())
-        w, l = float(result["segment"]["w_um"]), float(result["segment"]["l_um"])
-    except (ValueError, KeyError, TypeError):
-        raise SizingError(f"{path}: not a sizing") from None
-    return result, w, l
+    """Read a sizing and return it with the segment's W and L in um."""
+    result = fields.read(path, SizingError, "sizing", missing="no sizing, run 'guidearray size' first")
+    segment = result["segment"]
+    return result.value, segment["w_um"].positive(), segment["l_um"].positive()
+
+
+def segment_cell(path):
+    """Width and height in nm of the drawn segment cell of a sizing."""
+    result = fields.read(path, SizingError, "sizing", missing="no sizing, run 'guidearray size' first")
+    width, height = (value.integer(low=1) for value in result["segment"]["cell_nm"].items(length=2))
+    return width, height

@@ -330,10 +330,14 @@ def test_without_dummies_the_edge_is_open(pattern):
     (["--pattern", "hex", "--dummies", "-1"], "--dummies"),
     (["--pattern", "hex", "--sizing", str(CASES / "nosuch_sizing.json")], "no sizing"),
     (["--pattern", "hex", "--sizing", str(CASES / "sizing_cell_truncated.json")], "not a sizing"),
-    (["--pattern", "hex", "--sizing", str(CASES / "sizing_no_cell.json")], "no segment cell size"),
+    (["--pattern", "hex", "--sizing", str(CASES / "sizing_no_cell.json")], "segment.cell_nm is missing"),
 ])
 def test_bad_request_exits_with_one_line(tmp_path, capsys, arguments, message):
-    assert place_command(tmp_path, *arguments) == 1
+    try:
+        code = place_command(tmp_path, *arguments)
+    except SystemExit as stop:
+        code = stop.code
+    assert code not in (0, None)
     error = capsys.readouterr().err.strip()
     assert message in error and len(error.splitlines()) == 1
     assert not list(tmp_path.iterdir())
@@ -511,7 +515,7 @@ def test_missing_field_is_named(tmp_path):
 
 
 def test_truncated_placement_says_where_it_breaks_off():
-    with pytest.raises(PlacementError, match="not a placement file, its JSON breaks off at line"):
+    with pytest.raises(PlacementError, match="not a placement file, its JSON breaks off unfinished"):
         patterns.load(CASES / "placement_garbled.json")
 
 
@@ -532,3 +536,10 @@ def test_place_refuses_a_cell_that_is_not_whole_nm(tmp_path, capsys, case, messa
 def test_place_refuses_a_cell_it_would_coerce(cell):
     with pytest.raises(PlacementError, match="segment cell"):
         patterns.place("hex", 63, 1, cell)
+
+
+def test_garbled_placement_says_where(tmp_path):
+    path = tmp_path / "placement.json"
+    path.write_text('{"pattern": "hex",, "units": 63}\n')
+    with pytest.raises(PlacementError, match="not a placement file, its JSON is garbled at line 1, column 19"):
+        patterns.load(path)

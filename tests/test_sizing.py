@@ -510,7 +510,7 @@ def lvt_fit(tmp_path):
     (["--vout-max", "0"], "cannot be held"),
     (["--pattern", "nopattern"], "unknown pattern"),
     (["--fit", "tests/fixtures/nosuch.json"], "no mismatch fit"),
-    (["--fit", "tests/cases/sizing_fit_garbled.json"], "not a mismatch fit"),
+    (["--fit", "tests/cases/sizing_fit_garbled.json"], "sizing_fit_garbled.json: A_VT_mV_um is missing"),
     (["--fit", "lvt"], "is a fit of nfet_01v8_lvt"),
     (["--trials", "10"], "--trials"),
     (["--check-units", "1"], "--check-units"),
@@ -563,7 +563,7 @@ def test_missing_switch_cell_is_found_before_any_simulation(tmp_path, monkeypatc
 @pytest.mark.parametrize("case, message", [
     ("sizing_segment_list.json", "segment is a list of 2 values, not a JSON object"),
     ("sizing_width_text.json", 'segment.w_um is the text "0.75", not a number'),
-    ("sizing_garbled.json", "not a sizing, its JSON breaks off at line 1"),
+    ("sizing_garbled.json", "not a sizing, its JSON breaks off unfinished"),
 ])
 def test_sizing_field_of_the_wrong_kind_fails(case, message):
     with pytest.raises(SizingError) as caught:
