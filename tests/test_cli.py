@@ -105,7 +105,7 @@ def test_help_gives_every_default(name):
             missing.append(f"{action.dest}: default {action.default!r} not in {text!r}")
         elif action.default is None and "default" not in text and not isinstance(action, argparse._StoreTrueAction):
             missing.append(f"{action.dest}: no default in {text!r}")
-        if action.type not in (None, str) and not any(word in text for word in ("at least", " from ", "between", "one of")):
+        if action.type not in (None, str) and not any(word in text for word in ("at least", " from ", "between", "one of", "above")):
             missing.append(f"{action.dest}: no range in {text!r}")
     assert not missing, missing
 
@@ -137,25 +137,26 @@ def sized(monkeypatch):
     return result
 
 
+REQUEST = ["size", "--bits", "6", "--iunit", "10u", "--inl-yield", "0.99", "--vout-max", "1.0"]
 OUTPUT_NAMES = ["candidates.png", "cs_dummy.spice", "cs_seg.spice", "dac6.json", "sizing.md", "unit_bench.spice"]
 
 
 def test_size_writes_to_build_by_default(workspace, sized):
     (workspace / "doc").mkdir()
-    assert run(["size"]) == 0
+    assert run(REQUEST) == 0
     assert sorted(path.name for path in (workspace / "build" / "sizing").iterdir()) == OUTPUT_NAMES
     assert list((workspace / "doc").iterdir()) == []
 
 
 def test_size_out_ending_in_json_is_the_result_file(workspace, sized):
-    assert run(["size", "--out", str(workspace / "study" / "short.json")]) == 0
+    assert run(REQUEST + ["--out", str(workspace / "study" / "short.json")]) == 0
     names = sorted(path.name for path in (workspace / "study").iterdir())
     assert names == sorted(["short.json"] + [name for name in OUTPUT_NAMES if name != "dac6.json"])
     assert json.loads((workspace / "study" / "short.json").read_text()) == sized
 
 
 def test_size_report_goes_where_asked(workspace, sized):
-    assert run(["size", "--report", str(workspace / "report.md")]) == 0
+    assert run(REQUEST + ["--report", str(workspace / "report.md")]) == 0
     assert (workspace / "report.md").read_text() == sizing_report.report(sized, "10u")
     assert not (workspace / "build" / "sizing" / "sizing.md").exists()
 
@@ -165,7 +166,7 @@ def test_size_writes_nothing_when_the_plot_fails(workspace, sized, monkeypatch, 
         raise OSError("the plot could not be written")
 
     monkeypatch.setattr(plots, "sizing_plot", broken)
-    assert run(["size"]) == 1
+    assert run(REQUEST) == 1
     assert "the plot could not be written" in capsys.readouterr().err
     assert not (workspace / "build" / "sizing").exists() or not list((workspace / "build" / "sizing").iterdir())
 
@@ -175,7 +176,7 @@ def test_size_writes_nothing_when_the_report_fails(workspace, sized, monkeypatch
         raise OSError("the report could not be made")
 
     monkeypatch.setattr(sizing_report, "report", broken)
-    assert run(["size", "--out", str(workspace / "out")]) == 1
+    assert run(REQUEST + ["--out", str(workspace / "out")]) == 1
     assert not (workspace / "out").exists() or not list((workspace / "out").iterdir())
 
 
@@ -183,13 +184,13 @@ def test_size_replaces_old_outputs_whole(workspace, sized):
     folder = workspace / "build" / "sizing"
     folder.mkdir(parents=True)
     (folder / "dac6.json").write_text("old\n")
-    assert run(["size"]) == 0
+    assert run(REQUEST) == 0
     assert json.loads((folder / "dac6.json").read_text()) == sized
     assert sorted(path.name for path in folder.iterdir()) == OUTPUT_NAMES
 
 
 def test_unit_bench_holds_the_sizing_levels(workspace, sized):
-    assert run(["size"]) == 0
+    assert run(REQUEST) == 0
     text = (workspace / "build" / "sizing" / "unit_bench.spice").read_text()
     assert ".param vcas_v=1.3" in text
     # the lowest full-scale OUTP of the short form is 0.8586 V at ff_high_res, below 0.8587 V at ss
@@ -235,7 +236,7 @@ def test_mismatch_force_replaces_a_fit(workspace, measured, capsys):
 
 
 def test_size_reads_the_default_fit_by_default():
-    args = cli.parser().parse_args(["size"])
+    args = cli.parser().parse_args(REQUEST)
     assert args.fit == "build/mismatch/nfet_01v8_runs40_seed7.json" == sizing.DEFAULT_FIT
 
 
