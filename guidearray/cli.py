@@ -2,6 +2,7 @@
 
 import argparse
 import json
+import re
 import sys
 from pathlib import Path
 
@@ -96,12 +97,40 @@ class Parser(argparse.ArgumentParser):
     """Argument parser that reports a bad argument in one line."""
 
     def error(self, message):
+        # "argument --seed: must be ..." reads as "--seed must be ..."
+        match = re.match(r"argument (\S+): (must .*)", message)
+        if match:
+            message = f"{match.group(1).split('/')[0]} {match.group(2)}"
         self.exit(2, f"{self.prog}: {message}\n")
+
+
+def integer(low, high=None):
+    """Argument type of an integer within a range."""
+    allowed = f"from {low} to {high}" if high is not None else f"of at least {low}"
+
+    def read(text):
+        if not re.fullmatch(r"[+-]?\d+", text.strip()) or not (low <= int(text) and (high is None or int(text) <= high)):
+            raise argparse.ArgumentTypeError(f"must be an integer {allowed}, not {text}")
+        return int(text)
+    return read
+
+
+def number(unit):
+    """Argument type of a finite number, whose range is checked by the command."""
+    def read(text):
+        try:
+            value = float(text)
+        except ValueError:
+            value = float("nan")
+        if value != value or value in (float("inf"), float("-inf")):
+            raise argparse.ArgumentTypeError(f"must be a number in {unit}, not {text}")
+        return value
+    return read
 
 
 # options whose value may start with a minus sign
 SIGNED = ("--iunit", "--vout-max", "--inl-yield", "--units", "--dummies", "--order", "--gm-id", "--bits",
-          "--runs", "--trials", "--check-units", "--w", "--l")
+          "--runs", "--seed", "--trials", "--check-units", "--w", "--l")
 
 
 def join_signed(argv):
@@ -121,44 +150,44 @@ def join_signed(argv):
 
 def parser():
     top = Parser(prog="guidearray")
-    commands = top.add_subparsers(dest="command", required=True)
+    commands = top.add_subparsers(dest="command", required=True, parser_class=Parser)
 
     draw = commands.add_parser("layout", help="write the GDS of the drawn cells")
     draw.add_argument("cells", nargs="*", help=f"cells to draw (default: {' '.join(CELLS)})")
     draw.add_argument("--out", default="build/gds")
     draw.add_argument("--sizing", default="build/sizing/dac6.json", help="sizing that gives the segment's W and L")
-    draw.add_argument("--w", type=float, help="segment W in um, instead of the sizing's")
-    draw.add_argument("--l", type=float, help="segment L in um, instead of the sizing's")
+    draw.add_argument("--w", type=number("um"), help="segment W in um, instead of the sizing's")
+    draw.add_argument("--l", type=number("um"), help="segment L in um, instead of the sizing's")
     draw.set_defaults(run=layout_command)
 
     fit = commands.add_parser("mismatch", help="fit the mismatch of a device from the kit's Monte Carlo models")
     fit.add_argument("--device", default="nfet_01v8")
-    fit.add_argument("--runs", type=int, default=40, help="pairs of each geometry")
-    fit.add_argument("--seed", type=int, default=7)
+    fit.add_argument("--runs", type=integer(2), default=40, help="pairs of each geometry")
+    fit.add_argument("--seed", type=integer(*mismatch.SEEDS), default=7)
     fit.add_argument("--out", default="build/mismatch")
     fit.add_argument("--run-root", default="build/run", help="folder of the ngspice jobs")
     fit.set_defaults(run=mismatch_command)
 
     size = commands.add_parser("size", help="size the segment for an INL yield")
-    size.add_argument("--bits", type=int, required=True)
+    size.add_argument("--bits", type=integer(1, 10), required=True)
     size.add_argument("--iunit", required=True, help="unit current, for example 10u")
-    size.add_argument("--inl-yield", type=float, required=True)
-    size.add_argument("--vout-max", type=float, required=True, help="largest drop of an output below VDD, in V")
+    size.add_argument("--inl-yield", type=number("share of arrays"), required=True)
+    size.add_argument("--vout-max", type=number("V"), required=True, help="largest drop of an output below VDD, in V")
     size.add_argument("--pattern", required=True, help=f"one of {', '.join(patterns.PATTERNS)}")
     size.add_argument("--fit", default=sizing.DEFAULT_FIT)
     size.add_argument("--out", default="build/sizing")
     size.add_argument("--report", default="doc/sizing.md")
     size.add_argument("--cells-out", help="folder of the segment netlists (default: --out)")
     size.add_argument("--cache", default="build/gmid", help="folder of the gm/ID tables")
-    size.add_argument("--trials", type=int, default=sizing.YIELD_TRIALS, help="arrays drawn for the yield")
-    size.add_argument("--check-units", type=int, default=sizing.CHECK_UNITS, help="units of the Monte Carlo check")
+    size.add_argument("--trials", type=integer(100), default=sizing.YIELD_TRIALS, help="arrays drawn for the yield")
+    size.add_argument("--check-units", type=integer(2), default=sizing.CHECK_UNITS, help="units of the Monte Carlo check")
     size.add_argument("--run-root", default="build/run", help="folder of the ngspice jobs")
     size.set_defaults(run=size_command)
 
     placer = commands.add_parser("place", help="place the units in a pattern")
-    placer.add_argument("--units", type=int, default=63)
+    placer.add_argument("--units", type=integer(1), default=63)
     placer.add_argument("--pattern", required=True, help=f"one of {', '.join(patterns.PATTERNS)}")
-    placer.add_argument("--dummies", type=int, default=1, help="rings of dummy segments")
+    placer.add_argument("--dummies", type=integer(0), default=1, help="rings of dummy segments")
     placer.add_argument("--sizing", default="build/sizing/dac6.json", help="sizing that gives the segment cell")
     placer.add_argument("--out", default="build/placement")
     placer.set_defaults(run=place_command)
@@ -166,8 +195,8 @@ def parser():
     study = commands.add_parser("gradient", help="systematic error of a placement under a gradient")
     study.add_argument("--placement", required=True)
     study.add_argument("--coeffs", required=True, help="gradient file, as spec/gradient_stress.json")
-    study.add_argument("--order", type=int, help="keep the terms up to this order")
-    study.add_argument("--gm-id", type=float, help="gm/ID of the segment in 1/V (default: the sizing's at tt)")
+    study.add_argument("--order", type=integer(1), help="keep the terms up to this order")
+    study.add_argument("--gm-id", type=number("1/V"), help="gm/ID of the segment in 1/V (default: the sizing's at tt)")
     study.add_argument("--sizing", default="build/sizing/dac6.json")
     study.add_argument("--json", help="write the result here")
     study.add_argument("--check", action="store_true",
@@ -178,7 +207,7 @@ def parser():
     prover.add_argument("--placement", help="also check every orbit of this placement file")
     prover.add_argument("--table1", action="store_true",
                         help="print the two-device comparison with Table 1 of the matching paper instead")
-    prover.add_argument("--gm-id", type=float, default=8.0, help="gm/ID of the two devices of --table1, in 1/V")
+    prover.add_argument("--gm-id", type=number("1/V"), default=8.0, help="gm/ID of the two devices of --table1, in 1/V")
     prover.set_defaults(run=prove_command)
     return top
 

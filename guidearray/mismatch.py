@@ -34,7 +34,13 @@ def kit_has(device):
     return False
 
 
-def check_request(device, runs, geometries):
+def check_seed(seed):
+    if isinstance(seed, bool) or not isinstance(seed, int) or not SEEDS[0] <= seed <= SEEDS[1]:
+        raise MismatchError(f"--seed must be an integer from {SEEDS[0]} to {SEEDS[1]}, not {seed!r}")
+
+
+def check_request(device, runs, seed, geometries):
+    check_seed(seed)
     spice.model_root()
     if not isinstance(runs, int) or isinstance(runs, bool) or runs < 2:
         raise MismatchError(f"--runs must be an integer of at least 2, not {runs!r}")
@@ -194,7 +200,7 @@ def ngspice_version():
 
 def measure(device="nfet_01v8", runs=40, seed=7, geometries=None, run_root="build/run", quiet=False):
     geometries = list(geometries or [(w, l) for w in WIDTHS for l in LENGTHS])
-    check_request(device, runs, geometries)
+    check_request(device, runs, seed, geometries)
     if not quiet:
         print(f"mismatch {device}: {runs} pairs of {len(geometries)} geometries, seed {seed}, one ngspice run", flush=True)
     start = time.monotonic()
