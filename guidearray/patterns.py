@@ -363,6 +363,32 @@ def write(placement, folder):
     return path
 
 
+def slot_name(index, slot):
+    where = f"at {slot['x_nm']}, {slot['y_nm']} nm"
+    if slot["role"] == "active":
+        return f"slots[{index}] (unit {slot['unit']}, segment {slot['segment']} {where})"
+    if slot["role"] == "reference":
+        return f"slots[{index}] (reference segment {slot['segment']} {where})"
+    return f"slots[{index}] (dummy {where})"
+
+
+def overlap(slots, width, height):
+    """Return the first two slots whose cells overlap, with the depth of the overlap in nm, or None."""
+    order = sorted(range(len(slots)), key=lambda index: (slots[index]["x_nm"], slots[index]["y_nm"], index))
+    found = None
+    for position, first in enumerate(order):
+        for second in order[position + 1:]:
+            dx = slots[second]["x_nm"] - slots[first]["x_nm"]
+            if dx >= width:
+                break
+            dy = abs(slots[second]["y_nm"] - slots[first]["y_nm"])
+            if dy < height:
+                pair = tuple(sorted((first, second)))
+                if found is None or pair < found[:2]:
+                    found = pair + (min(width - dx, height - dy),)
+    return found
+
+
 def load(path):
     """Read a placement file and check that it is whole."""
     data = fields.read(path, PlacementError, "placement file", missing="no such placement file")
@@ -378,8 +404,7 @@ def load(path):
     for value in data["centroid_nm"].items(length=2):
         value.integer()
     data["rim_nm"].number(low=0)
-    for value in data["pitch_source"]["cell_nm"].items(length=2):
-        value.integer(low=1)
+    width, height = (value.integer(low=1) for value in data["pitch_source"]["cell_nm"].items(length=2))
     sequence = [value.integer() for value in data["sequence"].items()]
     slots = data["slots"].items(least=1)
     for slot in slots:
@@ -414,4 +439,10 @@ def load(path):
     positions = [(slot["x_nm"], slot["y_nm"]) for slot in placement["slots"]]
     if len(set(positions)) != len(positions):
         raise PlacementError(f"{path}: two slots share one position")
+    found = overlap(placement["slots"], width, height)
+    if found:
+        first, second, depth = found
+        raise PlacementError(f"{path}: the cells of {slot_name(first, placement['slots'][first])} and "
+                             f"{slot_name(second, placement['slots'][second])} overlap by {depth} nm "
+                             f"(cells of {width} by {height} nm)")
     return placement
