@@ -15,13 +15,29 @@ class PlacementError(Exception):
 
 # orbits in index coordinates
 
-def square_side(units, pattern):
+def square_side(units, pattern, option="--units"):
     orbits = units + 1
     side = math.isqrt(orbits)
     if side * side != orbits:
-        raise PlacementError(f"pattern {pattern} holds a square number of orbits, so --units must be "
+        raise PlacementError(f"pattern {pattern} holds a square number of orbits, so {option} must be "
                              f"one less than a square (3, 8, 15, 24, 35, 48, 63, ...), not {units}")
     return side
+
+
+def hex_count(units, option="--units"):
+    """Refuse a unit count that is not 2^N - 1, naming the counts on either side."""
+    orbits = units + 1
+    if orbits & (orbits - 1):
+        upper = 1 << orbits.bit_length()
+        raise PlacementError(f"pattern hex holds 2^N - 1 units, so {option} cannot be {units}: "
+                             f"the nearest are {upper // 2 - 1} and {upper - 1}")
+
+
+def check_units(pattern, units, option="--units"):
+    if pattern == "hex":
+        hex_count(units, option)
+    else:
+        square_side(units, pattern, option)
 
 
 def rotate_quarter(a, b):
@@ -83,6 +99,7 @@ def hex_radius9(p, q):
 def hex_orbits(units):
     if units < 1:
         raise PlacementError(f"--units must be at least 1, not {units}")
+    hex_count(units)
     wanted = units + 1
     reach = int(math.sqrt(wanted * 3)) + 3
     seen = set()
@@ -445,4 +462,8 @@ def load(path):
         raise PlacementError(f"{path}: the cells of {slot_name(first, placement['slots'][first])} and "
                              f"{slot_name(second, placement['slots'][second])} overlap by {depth} nm "
                              f"(cells of {width} by {height} nm)")
+    try:
+        check_units(pattern, units, "units")
+    except PlacementError as error:
+        raise PlacementError(f"{path}: {error}") from None
     return placement
