@@ -8,6 +8,7 @@ from pathlib import Path
 
 from . import gradient, mismatch, patterns, plots, sizing, sizing_report
 from .layout.build import CELLS, write
+from .layout.mosfet import check_size
 from .layout.rules import LayoutError
 from .spice import SpiceError
 
@@ -26,7 +27,12 @@ def layout_command(args):
         _, w, l = sizing.load(args.sizing)
     else:
         w, l = args.w, args.l
-    for name in args.cells or CELLS:
+    names = args.cells or CELLS
+    unknown = [name for name in names if name not in CELLS]
+    if unknown:
+        raise LayoutError(f"unknown cell '{unknown[0]}': drawn cells are {', '.join(CELLS)}")
+    check_size("nfet_01v8", w, l, 1)
+    for name in names:
         path = write(name, w, l, args.out)
         print(f"layout {name}: {path} (segment W = {w} um, L = {l} um)")
 
