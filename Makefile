@@ -4,7 +4,7 @@ PYTHON ?= python3.11
 VENV ?= .venv
 BIN = $(VENV)/bin
 CELLS = sw_cell unit_slice
-FIT = build/mismatch/nfet_01v8.json
+FIT = build/mismatch/nfet_01v8_runs40_seed7.json
 SIZING = build/sizing/dac6.json
 PATTERNS = simple centroid circ2 hex
 PLACEMENTS = $(PATTERNS:%=build/placement/%.json)
@@ -21,12 +21,13 @@ $(BIN)/guidearray: pyproject.toml
 	touch $@
 
 # mismatch fit of the segment device
+# The rule reruns after a new environment, when the fit exists, so it passes --force.
 $(FIT): $(BIN)/guidearray
-	$(BIN)/guidearray mismatch --device nfet_01v8 --runs 40 --seed 7
+	$(BIN)/guidearray mismatch --device nfet_01v8 --runs 40 --seed 7 --force
 
 # segment size; the report and netlists are compared with the committed copies by signoff
 $(SIZING): $(FIT)
-	$(BIN)/guidearray size --bits 6 --iunit 10u --inl-yield 0.99 --vout-max 1.0 --pattern hex --report build/sizing/sizing.md
+	$(BIN)/guidearray size --bits 6 --iunit 10u --inl-yield 0.99 --vout-max 1.0 --pattern hex --fit $(FIT) --report build/sizing/sizing.md
 
 mismatch: $(FIT)
 

@@ -2,8 +2,10 @@
 
 import argparse
 import json
+import os
 import re
 import sys
+import tempfile
 from pathlib import Path
 
 from . import gradient, mismatch, patterns, plots, sizing, sizing_report
@@ -20,7 +22,69 @@ ERRORS = (CommandError, LayoutError, SpiceError, mismatch.MismatchError, sizing.
           gradient.GradientError, OSError)
 
 
+# outputs
+
+def result_file(out, name, option="--out"):
+    """Return the result file of an --out: the file itself when it ends in .json, else the named file inside it."""
+    out = Path(out)
+    if out.suffix == ".json":
+        if out.is_dir():
+            raise CommandError(f"{out} is a folder, but {option} ending in .json names the result file")
+        return out
+    if out.exists() and not out.is_dir():
+        raise CommandError(f"{out} is a file, but {option} without .json names a folder")
+    return out / name
+
+
+def need_file(path, option):
+    if Path(path).is_dir():
+        raise CommandError(f"{path} is a folder, but {option} names a file")
+
+
+def need_folder(path, option):
+    if Path(path).exists() and not Path(path).is_dir():
+        raise CommandError(f"{path} is a file, but {option} names a folder")
+
+
+def picture(draw, *arguments):
+    """Return the PNG bytes of a plot, drawn in a scratch folder."""
+    with tempfile.TemporaryDirectory() as folder:
+        return draw(*arguments, Path(folder) / "plot.png").read_bytes()
+
+
+def write_files(contents):
+    """Write every file under a temporary name beside it, then rename them all.
+
+    A command that fails before this leaves no output, and one that fails
+    while writing leaves no part-written file.
+    """
+    mask = os.umask(0)
+    os.umask(mask)
+    staged = []
+    try:
+        for path, content in contents.items():
+            path.parent.mkdir(parents=True, exist_ok=True)
+            handle, temporary = tempfile.mkstemp(dir=path.parent, prefix=f".{path.name}.")
+            staged.append(temporary)
+            with os.fdopen(handle, "wb") as stream:
+                stream.write(content if isinstance(content, bytes) else content.encode())
+            os.chmod(temporary, 0o666 & ~mask)
+        for temporary, path in zip(staged, contents):
+            os.replace(temporary, path)
+    finally:
+        for temporary in staged:
+            if os.path.exists(temporary):
+                os.unlink(temporary)
+    return list(contents)
+
+
+# commands
+
 def layout_command(args):
+    out = Path(args.out)
+    if out.suffix == ".json":
+        raise CommandError(f"--out of layout names a folder, not a .json file: {out}")
+    need_folder(out, "--out")
     if (args.w is None) != (args.l is None):
         raise LayoutError("give both --w and --l, or neither to take the size from the sizing")
     if args.w is None:
@@ -33,40 +97,55 @@ def layout_command(args):
         raise LayoutError(f"unknown cell '{unknown[0]}': drawn cells are {', '.join(CELLS)}")
     check_size("nfet_01v8", w, l, 1)
     for name in names:
-        path = write(name, w, l, args.out)
+        path = write(name, w, l, out)
         print(f"layout {name}: {path} (segment W = {w} um, L = {l} um)")
 
 
 def mismatch_command(args):
+    path = result_file(args.out, mismatch.default_name(args.device, args.runs, args.seed))
+    plot = path.with_suffix(".png")
+    if path.exists() and not args.force:
+        raise CommandError(f"{path} exists, give --force to replace it")
+    need_file(plot, "the plot beside --out")
     result = mismatch.measure(args.device, args.runs, args.seed, run_root=args.run_root)
-    path = mismatch.write(result, Path(args.out) / f"{args.device}.json")
-    picture = plots.mismatch_plot(result, Path(args.out) / f"{args.device}.png")
+    write_files({path: json.dumps(result, indent=1) + "\n", plot: picture(plots.mismatch_plot, result)})
     print(mismatch.table(result))
-    print(f"mismatch {args.device}: wrote {path} and {picture}")
+    print(f"mismatch {args.device}: wrote {path} and {plot}")
 
 
 def size_command(args):
+    # every output is named and checked before the first simulation
+    path = result_file(args.out, "dac6.json")
+    report = Path(args.report) if args.report else path.parent / "sizing.md"
+    need_file(report, "--report")
+    cells = Path(args.cells_out) if args.cells_out else path.parent
+    need_folder(cells, "--cells-out")
     iunit = sizing.parse_current(args.iunit)
     result = sizing.size(args.bits, iunit, args.inl_yield, args.vout_max, args.pattern, args.fit,
                          run_root=args.run_root, cache_root=args.cache, check_units=args.check_units,
                          trials=args.trials)
-    path = sizing.write(result, args.out)
-    written = sizing_report.write_all(result, args.iunit, args.report, args.cells_out or args.out)
-    written.append(plots.sizing_plot(result, Path(args.out) / "candidates.png"))
-    for item in [path] + written:
+
+    # make every output, then write them together
+    outputs = {path: json.dumps(result, indent=1) + "\n", report: sizing_report.report(result, args.iunit)}
+    for name, text in sizing_report.segment_netlists(result["segment"]["w_um"], result["segment"]["l_um"]).items():
+        outputs[cells / name] = text
+    outputs[path.parent / "candidates.png"] = picture(plots.sizing_plot, result)
+    for item in write_files(outputs):
         print(f"size: wrote {item}")
 
 
 def place_command(args):
+    path = result_file(args.out, f"{args.pattern}.json")
+    plot = path.with_suffix(".png")
+    need_file(plot, "the map beside --out")
     cell = sizing.segment_cell(args.sizing)
     placement = patterns.place(args.pattern, args.units, args.dummies, cell)
-    path = patterns.write(placement, args.out)
-    picture = plots.placement_map(placement, Path(args.out) / f"{args.pattern}.png")
+    write_files({path: json.dumps(placement, indent=1) + "\n", plot: picture(plots.placement_map, placement)})
     source = placement["pitch_source"]
     print(f"place {args.pattern}: {args.units} units of {placement['segments_per_unit']} segments, "
           f"pitch {placement['pitch_nm'][0]} by {placement['pitch_nm'][1]} nm "
           f"(cell {source['cell_nm'][0]} nm, {source['tracks_per_column']} drain tracks need {source['track_pitch_nm']} nm)")
-    print(f"place {args.pattern}: wrote {path} and {picture}")
+    print(f"place {args.pattern}: wrote {path} and {plot}")
 
 
 def gradient_command(args):
@@ -171,6 +250,7 @@ def parser():
     fit.add_argument("--runs", type=integer(2), default=40, help="pairs of each geometry")
     fit.add_argument("--seed", type=integer(*mismatch.SEEDS), default=7)
     fit.add_argument("--out", default="build/mismatch")
+    fit.add_argument("--force", action="store_true", help="replace a fit file that exists")
     fit.add_argument("--run-root", default="build/run", help="folder of the ngspice jobs")
     fit.set_defaults(run=mismatch_command)
 

@@ -263,11 +263,9 @@ def measure(device="nfet_01v8", runs=40, seed=7, geometries=None, run_root="buil
     }
 
 
-def write(result, path):
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(json.dumps(result, indent=1) + "\n")
-    return path
+def default_name(device, runs, seed):
+    """File name of a fit, which keeps the fits of each run count and seed apart."""
+    return f"{device}_runs{runs}_seed{seed}.json"
 
 
 def load(path):

@@ -25,7 +25,7 @@ YIELD_TRIALS = 20000
 YIELD_SEED = 11
 CHECK_UNITS = 200
 CHECK_CORNERS = ("tt", "ff")
-DEFAULT_FIT = "build/mismatch/nfet_01v8.json"
+DEFAULT_FIT = "build/mismatch/nfet_01v8_runs40_seed7.json"
 
 # load of one output, three parallel 2.85 um strips of res_high_po
 LOAD_STRIPS = 3
@@ -366,13 +366,6 @@ def size(bits, iunit, inl_yield, vout_max, pattern, fit_path=DEFAULT_FIT, cells=
         "check": checks,
         "candidates": rows,
     }
-
-
-def write(result, folder):
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "dac6.json").write_text(json.dumps(result, indent=1) + "\n")
-    return folder / "dac6.json"
 
 
 def load(path):

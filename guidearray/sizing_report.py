@@ -1,7 +1,5 @@
 """Sizing report and segment netlists"""
 
-from pathlib import Path
-
 from . import sizing, spice
 
 COMMAND = "guidearray size --bits {bits} --iunit {iunit} --inl-yield {inl_yield} --vout-max {vout_max} --pattern {pattern}"
@@ -147,16 +145,3 @@ def report(result, iunit_text):
             f"{number(data['measured_pct'])} | {data['measured_pct'] / data['predicted_pct']:.2f} |")
     lines.append("")
     return "\n".join(lines)
-
-
-def write_all(result, iunit_text, report_path, cells_folder):
-    report_path = Path(report_path)
-    report_path.parent.mkdir(parents=True, exist_ok=True)
-    report_path.write_text(report(result, iunit_text))
-    cells_folder = Path(cells_folder)
-    cells_folder.mkdir(parents=True, exist_ok=True)
-    written = [report_path]
-    for name, text in segment_netlists(result["segment"]["w_um"], result["segment"]["l_um"]).items():
-        (cells_folder / name).write_text(text)
-        written.append(cells_folder / name)
-    return written

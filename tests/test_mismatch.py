@@ -40,7 +40,7 @@ def run_command(folder, runs, seed, device="nfet_01v8"):
     code = main(["mismatch", "--device", device, "--runs", str(runs), "--seed", str(seed),
                  "--out", str(folder / "out"), "--run-root", str(folder / "run")])
     assert code == 0, f"guidearray mismatch --runs {runs} --seed {seed} exited with {code}"
-    return mismatch.load(folder / "out" / f"{device}.json")
+    return mismatch.load(folder / "out" / mismatch.default_name(device, runs, seed))
 
 
 def sides(result, name):
@@ -57,7 +57,7 @@ def full(tmp_path_factory):
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     assert done.returncode == 0, done.stderr
     assert done.stderr == ""
-    return mismatch.load(folder / "out" / "nfet_01v8.json")
+    return mismatch.load(folder / "out" / "nfet_01v8_runs40_seed7.json")
 
 
 @pytest.fixture(scope="module")
