@@ -25,9 +25,10 @@ $(BIN)/guidearray: pyproject.toml
 $(FIT): $(BIN)/guidearray
 	$(BIN)/guidearray mismatch --device nfet_01v8 --runs 40 --seed 7 --force
 
-# segment size; the report and netlists are compared with the committed copies by signoff
+# segment size, with its report, segment netlists and unit bench levels in build/sizing
+# signoff compares the report and netlists with the committed copies
 $(SIZING): $(FIT)
-	$(BIN)/guidearray size --bits 6 --iunit 10u --inl-yield 0.99 --vout-max 1.0 --pattern hex --fit $(FIT) --report build/sizing/sizing.md
+	$(BIN)/guidearray size --bits 6 --iunit 10u --inl-yield 0.99 --vout-max 1.0 --pattern hex --fit $(FIT)
 
 mismatch: $(FIT)
 

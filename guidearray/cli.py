@@ -259,10 +259,11 @@ def parser():
     size.add_argument("--iunit", required=True, help="unit current, for example 10u")
     size.add_argument("--inl-yield", type=number("share of arrays"), required=True)
     size.add_argument("--vout-max", type=number("V"), required=True, help="largest drop of an output below VDD, in V")
-    size.add_argument("--pattern", required=True, help=f"one of {', '.join(patterns.PATTERNS)}")
+    size.add_argument("--pattern", default="hex",
+                      help=f"one of {', '.join(patterns.PATTERNS)} (default: hex, the pattern of the core)")
     size.add_argument("--fit", default=sizing.DEFAULT_FIT)
     size.add_argument("--out", default="build/sizing")
-    size.add_argument("--report", default="doc/sizing.md")
+    size.add_argument("--report", help="sizing report (default: sizing.md beside the sizing, build/sizing/sizing.md)")
     size.add_argument("--cells-out", help="folder of the segment netlists (default: --out)")
     size.add_argument("--cache", default="build/gmid", help="folder of the gm/ID tables")
     size.add_argument("--trials", type=integer(100), default=sizing.YIELD_TRIALS, help="arrays drawn for the yield")
