@@ -8,11 +8,12 @@ import sys
 import tempfile
 from pathlib import Path
 
-from . import gradient, mismatch, patterns, plots, sizing, sizing_report
+from . import gradient, mismatch, patterns, plots, sizing, sizing_report, spice
 from .layout.build import CELLS, write
 from .layout.mosfet import check_size
 from .layout.rules import LayoutError
 from .spice import SpiceError
+
 
 class CommandError(Exception):
     pass
@@ -20,6 +21,7 @@ class CommandError(Exception):
 
 ERRORS = (CommandError, LayoutError, SpiceError, mismatch.MismatchError, sizing.SizingError, patterns.PlacementError,
           gradient.GradientError, OSError)
+DEFAULT_SIZING = "build/sizing/dac6.json"
 
 
 # outputs
@@ -213,6 +215,15 @@ def number(unit):
     return read
 
 
+def one_of(choices):
+    def read(text):
+        if text not in choices:
+            listed = " or ".join(choices) if len(choices) == 2 else "one of " + ", ".join(choices)
+            raise argparse.ArgumentTypeError(f"must be {listed}, not {text}")
+        return text
+    return read
+
+
 # options whose value may start with a minus sign
 SIGNED = ("--iunit", "--vout-max", "--inl-yield", "--units", "--dummies", "--order", "--gm-id", "--bits",
           "--runs", "--seed", "--trials", "--check-units", "--w", "--l")
@@ -234,67 +245,106 @@ def join_signed(argv):
 
 
 def parser():
-    top = Parser(prog="guidearray")
+    top = Parser(prog="guidearray", description="Size and place the matched unit array of a current-steering DAC.")
     commands = top.add_subparsers(dest="command", required=True, parser_class=Parser)
+    seeds = mismatch.SEEDS
 
     draw = commands.add_parser("layout", help="write the GDS of the drawn cells")
-    draw.add_argument("cells", nargs="*", help=f"cells to draw (default: {' '.join(CELLS)})")
-    draw.add_argument("--out", default="build/gds")
-    draw.add_argument("--sizing", default="build/sizing/dac6.json", help="sizing that gives the segment's W and L")
-    draw.add_argument("--w", type=number("um"), help="segment W in um, instead of the sizing's")
-    draw.add_argument("--l", type=number("um"), help="segment L in um, instead of the sizing's")
+    draw.add_argument("cells", nargs="*", help=f"cells to draw, of {', '.join(CELLS)} (default: all)")
+    draw.add_argument("--out", default="build/gds", help="folder of the GDS files, never a .json name (default: %(default)s)")
+    draw.add_argument("--sizing", default=DEFAULT_SIZING,
+                      help="sizing that gives the segment's W and L, read when --w and --l are not given (default: %(default)s)")
+    draw.add_argument("--w", type=number("um"),
+                      help="segment W in um, at least 0.42 um, given with --l (default: the sizing's)")
+    draw.add_argument("--l", type=number("um"),
+                      help="segment L in um, at least 0.15 um, given with --w (default: the sizing's)")
     draw.set_defaults(run=layout_command)
 
     fit = commands.add_parser("mismatch", help="fit the mismatch of a device from the kit's Monte Carlo models")
-    fit.add_argument("--device", default="nfet_01v8")
-    fit.add_argument("--runs", type=integer(2), default=40, help="pairs of each geometry")
-    fit.add_argument("--seed", type=integer(*mismatch.SEEDS), default=7)
-    fit.add_argument("--out", default="build/mismatch")
+    fit.add_argument("--device", default="nfet_01v8", help=f"device of the kit, one of {', '.join(mismatch.DEVICES)} "
+                     "(default: %(default)s)")
+    fit.add_argument("--runs", type=integer(2), default=40,
+                     help="pairs of each of the 16 geometries, at least 2 (default: %(default)s)")
+    fit.add_argument("--seed", type=integer(*seeds), default=7,
+                     help=f"ngspice seed, an integer from {seeds[0]} to {seeds[1]} (default: %(default)s)")
+    fit.add_argument("--out", default="build/mismatch",
+                     help="folder of the fit, which is named <device>_runs<R>_seed<S>.json with its plot beside it, "
+                          "or the fit's own file when the name ends in .json (default: %(default)s)")
     fit.add_argument("--force", action="store_true", help="replace a fit file that exists")
-    fit.add_argument("--run-root", default="build/run", help="folder of the ngspice jobs")
+    fit.add_argument("--run-root", default="build/run", help="folder of the ngspice jobs (default: %(default)s)")
     fit.set_defaults(run=mismatch_command)
 
     size = commands.add_parser("size", help="size the segment for an INL yield")
-    size.add_argument("--bits", type=integer(1, 10), required=True)
-    size.add_argument("--iunit", required=True, help="unit current, for example 10u")
-    size.add_argument("--inl-yield", type=number("share of arrays"), required=True)
-    size.add_argument("--vout-max", type=number("V"), required=True, help="largest drop of an output below VDD, in V")
-    size.add_argument("--pattern", default="hex",
-                      help=f"one of {', '.join(patterns.PATTERNS)} (default: hex, the pattern of the core)")
-    size.add_argument("--fit", default=sizing.DEFAULT_FIT)
-    size.add_argument("--out", default="build/sizing")
+    size.add_argument("--bits", type=integer(1, 10), required=True, help="resolution, from 1 to 10 bits (required)")
+    size.add_argument("--iunit", required=True,
+                      help="unit current in A with an SI prefix, above 0, for example 10u (required)")
+    size.add_argument("--inl-yield", type=number("share of arrays"), required=True,
+                      help="share of arrays with every |INL| within 0.5 LSB, between 0 and 1 (required)")
+    size.add_argument("--vout-max", type=number("V"), required=True,
+                      help="largest drop of an output below VDD in V, above 0 and at most the lowest VDD less 0.2 V "
+                           "(required)")
+    size.add_argument("--pattern", default="hex", help=f"placement pattern, one of {', '.join(patterns.PATTERNS)}, "
+                      "which sets the segments of a unit (default: hex, the pattern of the core)")
+    size.add_argument("--fit", default=sizing.DEFAULT_FIT,
+                      help="mismatch fit of the segment device (default: %(default)s, the fit of the default "
+                           "mismatch command)")
+    size.add_argument("--out", default="build/sizing",
+                      help="folder of dac6.json and its companions, or the sizing's own file when the name ends in "
+                           ".json, with the companions beside it (default: %(default)s)")
     size.add_argument("--report", help="sizing report (default: sizing.md beside the sizing, build/sizing/sizing.md)")
-    size.add_argument("--cells-out", help="folder of the segment netlists (default: --out)")
-    size.add_argument("--cache", default="build/gmid", help="folder of the gm/ID tables")
-    size.add_argument("--trials", type=integer(100), default=sizing.YIELD_TRIALS, help="arrays drawn for the yield")
-    size.add_argument("--check-units", type=integer(2), default=sizing.CHECK_UNITS, help="units of the Monte Carlo check")
-    size.add_argument("--run-root", default="build/run", help="folder of the ngspice jobs")
+    size.add_argument("--cells-out", help="folder of the segment netlists cs_seg.spice and cs_dummy.spice "
+                                          "(default: beside the sizing)")
+    size.add_argument("--cache", default="build/gmid", help="folder of the gm/ID tables (default: %(default)s)")
+    size.add_argument("--trials", type=integer(100), default=sizing.YIELD_TRIALS,
+                      help="arrays drawn for the yield, at least 100 (default: %(default)s)")
+    size.add_argument("--check-units", type=integer(2), default=sizing.CHECK_UNITS,
+                      help="units of the Monte Carlo check at tt and ff, at least 2 (default: %(default)s)")
+    size.add_argument("--run-root", default="build/run", help="folder of the ngspice jobs (default: %(default)s)")
     size.set_defaults(run=size_command)
 
     placer = commands.add_parser("place", help="place the units in a pattern")
-    placer.add_argument("--units", type=integer(1), default=63)
-    placer.add_argument("--pattern", required=True, help=f"one of {', '.join(patterns.PATTERNS)}")
-    placer.add_argument("--dummies", type=integer(0), default=1, help="rings of dummy segments")
-    placer.add_argument("--sizing", default="build/sizing/dac6.json", help="sizing that gives the segment cell")
-    placer.add_argument("--out", default="build/placement")
+    placer.add_argument("--units", type=integer(1), default=63,
+                        help="units of the array, at least 1: 2^N - 1 for hex, one less than a square for the "
+                             "others (default: %(default)s)")
+    placer.add_argument("--pattern", required=True, help=f"one of {', '.join(patterns.PATTERNS)} (required)")
+    placer.add_argument("--dummies", type=integer(0), default=1,
+                        help="rings of dummy segments, at least 0 (default: %(default)s)")
+    placer.add_argument("--sizing", default=DEFAULT_SIZING,
+                        help="sizing that gives the segment cell (default: %(default)s)")
+    placer.add_argument("--out", default="build/placement",
+                        help="folder of <pattern>.json and its map, or the placement's own file when the name ends "
+                             "in .json, with the map beside it (default: %(default)s)")
     placer.set_defaults(run=place_command)
 
+    corners = list(spice.CORNERS)
     study = commands.add_parser("gradient", help="systematic error of a placement under a gradient")
-    study.add_argument("--placement", required=True)
-    study.add_argument("--coeffs", required=True, help="gradient file, as spec/gradient_stress.json")
-    study.add_argument("--order", type=integer(1), help="keep the terms up to this order")
-    study.add_argument("--gm-id", type=number("1/V"), help="gm/ID of the segment in 1/V (default: the sizing's at tt)")
-    study.add_argument("--sizing", default="build/sizing/dac6.json")
-    study.add_argument("--json", help="write the result here")
+    study.add_argument("--placement", required=True, help="placement file, as written by place (required)")
+    study.add_argument("--coeffs", required=True,
+                       help="gradient file of threshold terms in V, as spec/gradient_stress.json (required)")
+    study.add_argument("--sizing", default=DEFAULT_SIZING,
+                       help="sizing that gives the segment's gm/ID curve (default: %(default)s)")
+    study.add_argument("--corner", type=one_of(corners), default="tt",
+                       help=f"corner of the sizing whose gm/ID is used, one of {', '.join(corners)} (default: %(default)s)")
+    study.add_argument("--mode", type=one_of(("segment", "unit")), default="segment",
+                       help="one of segment (each segment shifted by its own gradient, with the curvature of the "
+                            "segment's current) or unit (every segment of a unit shifted by the unit's mean, as the "
+                            "core's gradient bench applies it) (default: %(default)s)")
+    study.add_argument("--gm-id", type=number("1/V"),
+                       help="gm/ID of the segment in 1/V, above 0, a first-order override of the sizing's curve "
+                            "(default: the sizing's)")
+    study.add_argument("--order", type=integer(1),
+                       help="keep the terms up to this order, at least 1 (default: every term)")
+    study.add_argument("--json", help="write the result to this JSON file (default: none)")
     study.add_argument("--check", action="store_true",
-                       help=f"exit non-zero when the systematic INL is above {gradient.INL_LIMIT} LSB")
+                       help=f"exit non-zero when the per-segment systematic INL is above {gradient.INL_LIMIT} LSB")
     study.set_defaults(run=gradient_command)
 
     prover = commands.add_parser("prove", help="prove the cancellation claims with sympy")
-    prover.add_argument("--placement", help="also check every orbit of this placement file")
+    prover.add_argument("--placement", help="also check every orbit of this placement file (default: none)")
     prover.add_argument("--table1", action="store_true",
                         help="print the two-device comparison with Table 1 of the matching paper instead")
-    prover.add_argument("--gm-id", type=number("1/V"), default=8.0, help="gm/ID of the two devices of --table1, in 1/V")
+    prover.add_argument("--gm-id", type=number("1/V"), default=8.0,
+                        help="gm/ID of the two devices of --table1 in 1/V, above 0 (default: %(default)s)")
     prover.set_defaults(run=prove_command)
     return top
 
