@@ -131,6 +131,7 @@ def size_command(args):
     outputs = {path: json.dumps(result, indent=1) + "\n", report: sizing_report.report(result, args.iunit)}
     for name, text in sizing_report.segment_netlists(result["segment"]["w_um"], result["segment"]["l_um"]).items():
         outputs[cells / name] = text
+    outputs[path.parent / "unit_bench.spice"] = sizing_report.unit_bench(result)
     outputs[path.parent / "candidates.png"] = picture(plots.sizing_plot, result)
     for item in write_files(outputs):
         print(f"size: wrote {item}")
