@@ -9,7 +9,7 @@ import tempfile
 from pathlib import Path
 
 from . import gradient, mismatch, patterns, plots, sizing, sizing_report, spice
-from .layout.build import CELLS, write
+from .layout.build import CELLS, build
 from .layout.mosfet import check_size
 from .layout.rules import LayoutError
 from .spice import SpiceError
@@ -98,8 +98,15 @@ def layout_command(args):
     if unknown:
         raise LayoutError(f"unknown cell '{unknown[0]}': drawn cells are {', '.join(CELLS)}")
     check_size("nfet_01v8", w, l, 1)
+
+    # draw every cell, then write them together
+    drawn = {}
     for name in names:
-        path = write(name, w, l, out)
+        with tempfile.TemporaryDirectory() as folder:
+            scratch = Path(folder) / f"{name}.gds"
+            build(name, w, l).write(str(scratch))
+            drawn[out / f"{name}.gds"] = scratch.read_bytes()
+    for path, name in zip(write_files(drawn), names):
         print(f"layout {name}: {path} (segment W = {w} um, L = {l} um)")
 
 

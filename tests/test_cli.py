@@ -255,6 +255,24 @@ def test_place_out_ending_in_json_is_the_result_file(workspace):
 
 def test_layout_draws_nothing_before_its_sizes_are_checked(workspace, monkeypatch):
     drawn = []
-    monkeypatch.setattr(cli, "write", lambda name, *rest: drawn.append(name))
+    monkeypatch.setattr(cli, "build", lambda name, *rest: drawn.append(name))
     assert run(["layout", "--w", "0.3", "--l", "1"]) == 1
     assert drawn == []
+
+
+def test_layout_writes_no_cell_when_a_later_one_fails(workspace, monkeypatch, capsys):
+    def fail_on_slice(name, *rest):
+        if name == "unit_slice":
+            raise cli.LayoutError("unit_slice could not be drawn")
+        return real(name, *rest)
+
+    real = cli.build
+    monkeypatch.setattr(cli, "build", fail_on_slice)
+    assert run(["layout", "--w", "1", "--l", "1", "--out", "gds"]) == 1
+    assert "unit_slice could not be drawn" in capsys.readouterr().err
+    assert not (workspace / "gds").exists()
+
+
+def test_layout_writes_both_cells(workspace):
+    assert run(["layout", "--w", "1", "--l", "1", "--out", "gds"]) == 0
+    assert sorted(path.name for path in (workspace / "gds").iterdir()) == ["sw_cell.gds", "unit_slice.gds"]
