@@ -1,6 +1,5 @@
 """Mismatch fit of a device from the kit's Monte Carlo models"""
 
-import json
 import math
 import re
 import subprocess
