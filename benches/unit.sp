@@ -18,7 +18,7 @@ let outp_low = @vp[dc]
 let outp_step = (1.2 - outp_low) / 10
 dc VP $&outp_low 1.2 $&outp_step
 
-* figures at the two ends of the sweep
+* take the figures at the two ends of the sweep
 let ip = -i(VP)
 let in = -i(VN)
 let outp = v(OUTP)

@@ -123,7 +123,7 @@ def mismatch_command(args):
 
 
 def size_command(args):
-    # every output is named and checked before the first simulation
+    # name and check every output before the first simulation
     path = result_file(args.out, "dac6.json")
     report = Path(args.report) if args.report else path.parent / "sizing.md"
     need_file(report, "--report")

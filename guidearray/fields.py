@@ -48,9 +48,6 @@ class Field:
             raise self.file.error(f"{self.file.path}: {self.child(key)} is missing")
         return Field(self.file, self.value[key], self.child(key))
 
-    def __contains__(self, key):
-        return isinstance(self.value, dict) and key in self.value
-
     def group(self):
         if not isinstance(self.value, dict):
             self.fail(f"is {shown(self.value)}, not a JSON object")

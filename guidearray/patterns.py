@@ -410,7 +410,7 @@ def load(path):
     """Read a placement file and check that it is whole."""
     data = fields.read(path, PlacementError, "placement file", missing="no such placement file")
 
-    # fields, each of its own kind
+    # check every field's kind
     pattern = data["pattern"].text(PATTERNS)
     units = data["units"].integer(low=1)
     segments = data["segments_per_unit"].integer(low=1)
@@ -439,7 +439,7 @@ def load(path):
             slot["segment"].null("a dummy slot has null")
     placement = data.value
 
-    # orbits and positions
+    # check the orbits and positions
     if sorted(sequence) != list(range(units)):
         raise PlacementError(f"{path}: the sequence is not a permutation of the {units} units")
     numbers = {}

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from guidearray import cli, mismatch, plots, sizing, sizing_report
+from guidearray import cli, fields, mismatch, plots, sizing, sizing_report
 from guidearray.cli import main
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -276,3 +276,45 @@ def test_layout_writes_no_cell_when_a_later_one_fails(workspace, monkeypatch, ca
 def test_layout_writes_both_cells(workspace):
     assert run(["layout", "--w", "1", "--l", "1", "--out", "gds"]) == 0
     assert sorted(path.name for path in (workspace / "gds").iterdir()) == ["sw_cell.gds", "unit_slice.gds"]
+
+
+# field checks shared by the loaders
+
+class CaseError(Exception):
+    pass
+
+
+def gradient_like(tmp_path, terms):
+    path = tmp_path / "gradient.json"
+    path.write_text(json.dumps({"coordinates": "rim", "terms": terms}))
+    return fields.read(path, CaseError, "gradient file"), path
+
+
+def test_entries_check_every_value_by_kind(tmp_path):
+    data, path = gradient_like(tmp_path, {"a10": 0.015, "a01": "0.009"})
+    entries = data["terms"].entries()
+    assert [name for name, _ in entries] == ["a10", "a01"]
+    assert entries[0][1].number() == 0.015
+    with pytest.raises(CaseError) as caught:
+        entries[1][1].number()
+    assert str(caught.value) == f'{path}: terms.a01 is the text "0.009", not a number'
+
+
+@pytest.mark.parametrize("value, low, high, taken", [(1.0, 1, 2, True), (0.999, 1, 2, False), (2.0, 1, 2, True),
+                                                     (2.001, 1, 2, False), (3, None, 3, True), (4, None, 3, False)],
+                         ids=["low_end", "below", "high_end", "above", "at_most", "past_most"])
+def test_number_bounds_are_inclusive(tmp_path, value, low, high, taken):
+    data, path = gradient_like(tmp_path, {"a10": value})
+    field = data["terms"]["a10"]
+    if taken:
+        assert field.number(low, high) == value
+    else:
+        with pytest.raises(CaseError, match="but must be"):
+            field.number(low, high)
+
+
+def test_missing_file_gives_the_loaders_words(tmp_path):
+    with pytest.raises(CaseError, match="no such gradient file"):
+        fields.read(tmp_path / "nosuch.json", CaseError, "gradient file")
+    with pytest.raises(CaseError, match="run 'guidearray size' first"):
+        fields.read(tmp_path / "nosuch.json", CaseError, "sizing", missing="no sizing, run 'guidearray size' first")
