@@ -1,6 +1,5 @@
 """Mismatch fit of a device from the kit's Monte Carlo models"""
 
-import json
 import math
 import re
 import subprocess
@@ -9,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import spice
+from . import fields, spice
 
 # devices the fit can drive, all n-type and measured with the source on ground
 DEVICES = ("nfet_01v8", "nfet_01v8_lvt")
@@ -17,6 +16,8 @@ WIDTHS = (0.42, 1.0, 2.0, 4.0)
 LENGTHS = (0.5, 1.0, 2.0, 4.0)
 VDRAIN = 1.0
 VGATES = (0.8, 1.0)
+# ngspice skips a seed outside this range and draws a new one each run
+SEEDS = (1, 2147483647)
 
 
 class MismatchError(Exception):
@@ -32,7 +33,13 @@ def kit_has(device):
     return False
 
 
-def check_request(device, runs, geometries):
+def check_seed(seed):
+    if isinstance(seed, bool) or not isinstance(seed, int) or not SEEDS[0] <= seed <= SEEDS[1]:
+        raise MismatchError(f"--seed must be an integer from {SEEDS[0]} to {SEEDS[1]}, not {seed!r}")
+
+
+def check_request(device, runs, seed, geometries):
+    check_seed(seed)
     spice.model_root()
     if not isinstance(runs, int) or isinstance(runs, bool) or runs < 2:
         raise MismatchError(f"--runs must be an integer of at least 2, not {runs!r}")
@@ -192,7 +199,7 @@ def ngspice_version():
 
 def measure(device="nfet_01v8", runs=40, seed=7, geometries=None, run_root="build/run", quiet=False):
     geometries = list(geometries or [(w, l) for w in WIDTHS for l in LENGTHS])
-    check_request(device, runs, geometries)
+    check_request(device, runs, seed, geometries)
     if not quiet:
         print(f"mismatch {device}: {runs} pairs of {len(geometries)} geometries, seed {seed}, one ngspice run", flush=True)
     start = time.monotonic()
@@ -255,30 +262,30 @@ def measure(device="nfet_01v8", runs=40, seed=7, geometries=None, run_root="buil
     }
 
 
-def write(result, path):
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(json.dumps(result, indent=1) + "\n")
-    return path
+def default_name(device, runs, seed):
+    """File name of a fit, which keeps the fits of each run count and seed apart."""
+    return f"{device}_runs{runs}_seed{seed}.json"
 
 
 def load(path):
-    path = Path(path)
-    if not path.is_file():
-        raise MismatchError(f"{path}: no mismatch fit, run 'guidearray mismatch' first")
-    try:
-        result = json.loads(path.read_text())
-        for key in ("device", "vt_fit", "beta_fit", "correlation_dvt_dbeta", "geometries"):
-            result[key]
-        for row in result["geometries"]:
-            for key in ("w_um", "l_um", "log_sigma_vt", "log_sigma_beta", "correlation_dvt_dbeta"):
-                float(row[key])
-        for fit in (result["vt_fit"], result["beta_fit"]):
-            for key in ("A", "width_exponent", "length_exponent"):
-                float(fit[key])
-    except (ValueError, KeyError, TypeError):
-        raise MismatchError(f"{path}: not a mismatch fit") from None
-    return result
+    """Read a fit and check every field that the sizing uses."""
+    fit = fields.read(path, MismatchError, "mismatch fit", missing="no mismatch fit, run 'guidearray mismatch' first")
+    fit["device"].text()
+    fit["runs"].integer(low=2)
+    fit["seed"].integer(*SEEDS)
+    for name in ("vt_fit", "beta_fit"):
+        for key in ("A", "width_exponent", "length_exponent"):
+            fit[name][key].number()
+    fit["correlation_dvt_dbeta"].number(-1, 1)
+    fit["A_VT_mV_um"].positive()
+    fit["A_beta_pct_um"].number()
+    for row in fit["geometries"].items(least=4):
+        row["w_um"].positive()
+        row["l_um"].positive()
+        row["log_sigma_vt"].number()
+        row["log_sigma_beta"].number()
+        row["correlation_dvt_dbeta"].number(-1, 1)
+    return fit.value
 
 
 def table(result):

@@ -4,6 +4,7 @@ import json
 import math
 from pathlib import Path
 
+from . import fields
 from .arrays import PATTERNS, ROLES, SEGMENTS
 from .layout.rules import RULES
 
@@ -14,13 +15,29 @@ class PlacementError(Exception):
 
 # orbits in index coordinates
 
-def square_side(units, pattern):
+def square_side(units, pattern, option="--units"):
     orbits = units + 1
     side = math.isqrt(orbits)
     if side * side != orbits:
-        raise PlacementError(f"pattern {pattern} holds a square number of orbits, so --units must be "
+        raise PlacementError(f"pattern {pattern} holds a square number of orbits, so {option} must be "
                              f"one less than a square (3, 8, 15, 24, 35, 48, 63, ...), not {units}")
     return side
+
+
+def hex_count(units, option="--units"):
+    """Refuse a unit count that is not 2^N - 1, naming the counts on either side."""
+    orbits = units + 1
+    if orbits & (orbits - 1):
+        upper = 1 << orbits.bit_length()
+        raise PlacementError(f"pattern hex holds 2^N - 1 units, so {option} cannot be {units}: "
+                             f"the nearest are {upper // 2 - 1} and {upper - 1}")
+
+
+def check_units(pattern, units, option="--units"):
+    if pattern == "hex":
+        hex_count(units, option)
+    else:
+        square_side(units, pattern, option)
 
 
 def rotate_quarter(a, b):
@@ -82,6 +99,7 @@ def hex_radius9(p, q):
 def hex_orbits(units):
     if units < 1:
         raise PlacementError(f"--units must be at least 1, not {units}")
+    hex_count(units)
     wanted = units + 1
     reach = int(math.sqrt(wanted * 3)) + 3
     seen = set()
@@ -171,12 +189,10 @@ def place(pattern, units=63, dummies=1, cell_nm=(2000, 2000)):
         raise PlacementError(f"--units must be a positive integer, not {units!r}")
     if not isinstance(dummies, int) or isinstance(dummies, bool) or dummies < 0:
         raise PlacementError(f"--dummies must be zero or a positive integer, not {dummies!r}")
-    try:
-        cell_w, cell_h = (int(value) for value in cell_nm)
-    except (TypeError, ValueError):
-        raise PlacementError(f"segment cell {cell_nm!r} is not a size in nm") from None
-    if cell_w <= 0 or cell_h <= 0:
-        raise PlacementError(f"segment cell {cell_nm} is not a size")
+    whole = [isinstance(value, int) and not isinstance(value, bool) for value in cell_nm]
+    if len(whole) != 2 or not all(whole) or min(cell_nm) <= 0:
+        raise PlacementError(f"segment cell {list(cell_nm)!r} is not two positive integers in nm")
+    cell_w, cell_h = cell_nm
 
     if pattern == "hex":
         return place_hex(units, dummies, cell_w, cell_h)
@@ -366,32 +382,66 @@ def write(placement, folder):
     return path
 
 
+def slot_name(index, slot):
+    where = f"at {slot['x_nm']}, {slot['y_nm']} nm"
+    if slot["role"] == "active":
+        return f"slots[{index}] (unit {slot['unit']}, segment {slot['segment']} {where})"
+    if slot["role"] == "reference":
+        return f"slots[{index}] (reference segment {slot['segment']} {where})"
+    return f"slots[{index}] (dummy {where})"
+
+
+def overlap(slots, width, height):
+    """Return the first two slots whose cells overlap, with the depth of the overlap in nm, or None."""
+    order = sorted(range(len(slots)), key=lambda index: (slots[index]["x_nm"], slots[index]["y_nm"], index))
+    found = None
+    for position, first in enumerate(order):
+        for second in order[position + 1:]:
+            dx = slots[second]["x_nm"] - slots[first]["x_nm"]
+            if dx >= width:
+                break
+            dy = abs(slots[second]["y_nm"] - slots[first]["y_nm"])
+            if dy < height:
+                pair = tuple(sorted((first, second)))
+                if found is None or pair < found[:2]:
+                    found = pair + (min(width - dx, height - dy),)
+    return found
+
+
 def load(path):
     """Read a placement file and check that it is whole."""
-    path = Path(path)
-    if not path.is_file():
-        raise PlacementError(f"{path}: no such placement file")
-    try:
-        placement = json.loads(path.read_text())
-        pattern = placement["pattern"]
-        units = int(placement["units"])
-        segments = int(placement["segments_per_unit"])
-        sequence = [int(unit) for unit in placement["sequence"]]
-        centre = placement["centroid_nm"]
-        pitch = placement["pitch_nm"]
-        float(placement["rim_nm"])
-        numbers = list(centre) + list(pitch)
-        for slot in placement["slots"]:
-            numbers += [slot["x_nm"], slot["y_nm"]]
-            if slot["role"] not in ROLES:
-                raise ValueError(slot["role"])
-        # coordinates are integers on the layout grid, never rounded here
-        if not all(isinstance(value, int) and not isinstance(value, bool) for value in numbers):
-            raise ValueError("a coordinate is not an integer in nm")
-        if len(pitch) != 2 or min(pitch) <= 0:
-            raise ValueError("pitch_nm")
-    except (ValueError, KeyError, TypeError) as error:
-        raise PlacementError(f"{path}: not a placement file ({error})") from None
+    data = fields.read(path, PlacementError, "placement file", missing="no such placement file")
+
+    # check every field's kind
+    pattern = data["pattern"].text(PATTERNS)
+    units = data["units"].integer(low=1)
+    segments = data["segments_per_unit"].integer(low=1)
+    if segments != SEGMENTS[pattern]:
+        data["segments_per_unit"].fail(f"is {segments}, but pattern {pattern} has {SEGMENTS[pattern]}")
+    for value in data["pitch_nm"].items(length=2):
+        value.integer(low=1)
+    for value in data["centroid_nm"].items(length=2):
+        value.integer()
+    data["rim_nm"].number(low=0)
+    width, height = (value.integer(low=1) for value in data["pitch_source"]["cell_nm"].items(length=2))
+    sequence = [value.integer() for value in data["sequence"].items()]
+    slots = data["slots"].items(least=1)
+    for slot in slots:
+        role = slot["role"].text(ROLES)
+        slot["x_nm"].integer()
+        slot["y_nm"].integer()
+        if role == "active":
+            slot["unit"].integer(0, units - 1)
+            slot["segment"].integer(0, segments - 1)
+        elif role == "reference":
+            slot["unit"].null("a reference slot has null")
+            slot["segment"].integer(0, segments - 1)
+        else:
+            slot["unit"].null("a dummy slot has null")
+            slot["segment"].null("a dummy slot has null")
+    placement = data.value
+
+    # check the orbits and positions
     if sorted(sequence) != list(range(units)):
         raise PlacementError(f"{path}: the sequence is not a permutation of the {units} units")
     numbers = {}
@@ -408,6 +458,14 @@ def load(path):
     positions = [(slot["x_nm"], slot["y_nm"]) for slot in placement["slots"]]
     if len(set(positions)) != len(positions):
         raise PlacementError(f"{path}: two slots share one position")
-    if len(centre) != 2 or pattern not in PATTERNS:
-        raise PlacementError(f"{path}: not a placement file")
+    found = overlap(placement["slots"], width, height)
+    if found:
+        first, second, depth = found
+        raise PlacementError(f"{path}: the cells of {slot_name(first, placement['slots'][first])} and "
+                             f"{slot_name(second, placement['slots'][second])} overlap by {depth} nm "
+                             f"(cells of {width} by {height} nm)")
+    try:
+        check_units(pattern, units, "units")
+    except PlacementError as error:
+        raise PlacementError(f"{path}: {error}") from None
     return placement

@@ -7,7 +7,7 @@ import klayout.db as kdb
 import pytest
 
 from guidearray.cli import main
-from guidearray.layout.build import CELLS, build, library_cells, segment_size
+from guidearray.layout.build import build, library_cells, segment_size
 from guidearray.layout.draw import layer
 from guidearray.layout.rules import LayoutError
 from guidearray.layout.segment import draw_segment
@@ -47,7 +47,7 @@ def labels(cell):
 
 def test_cell_list_is_the_signoff_list():
     with open(ROOT / "signoff" / "dac6.toml", "rb") as config:
-        assert CELLS == tuple(tomllib.load(config)["library"]["cells"])
+        assert library_cells() == tuple(tomllib.load(config)["library"]["cells"])
 
 
 @pytest.mark.parametrize("case, message", [

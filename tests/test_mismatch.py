@@ -40,7 +40,7 @@ def run_command(folder, runs, seed, device="nfet_01v8"):
     code = main(["mismatch", "--device", device, "--runs", str(runs), "--seed", str(seed),
                  "--out", str(folder / "out"), "--run-root", str(folder / "run")])
     assert code == 0, f"guidearray mismatch --runs {runs} --seed {seed} exited with {code}"
-    return mismatch.load(folder / "out" / f"{device}.json")
+    return mismatch.load(folder / "out" / mismatch.default_name(device, runs, seed))
 
 
 def sides(result, name):
@@ -57,7 +57,7 @@ def full(tmp_path_factory):
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     assert done.returncode == 0, done.stderr
     assert done.stderr == ""
-    return mismatch.load(folder / "out" / "nfet_01v8.json")
+    return mismatch.load(folder / "out" / "nfet_01v8_runs40_seed7.json")
 
 
 @pytest.fixture(scope="module")
@@ -186,7 +186,10 @@ def test_two_pairs_at_limit_are_fitted(short):
 # bad input, each one line on stderr
 
 def one_error_line(capsys, argv):
-    code = main(argv)
+    try:
+        code = main(argv)
+    except SystemExit as stop:
+        code = stop.code
     error = capsys.readouterr().err.strip()
     assert code != 0
     assert len(error.splitlines()) == 1, error
@@ -344,10 +347,9 @@ def test_load_of_missing_file_fails(tmp_path):
         mismatch.load(tmp_path / "nfet_01v8.json")
 
 
-@pytest.mark.parametrize("name", ["mismatch_garbled.json", "mismatch_no_fit.json"])
-def test_load_of_garbled_file_fails(name):
-    with pytest.raises(MismatchError, match="not a mismatch fit"):
-        mismatch.load(CASES / name)
+def test_load_of_garbled_file_fails():
+    with pytest.raises(MismatchError, match="not a mismatch fit, its JSON breaks off"):
+        mismatch.load(CASES / "mismatch_garbled.json")
 
 
 def test_load_of_fixture():
@@ -372,3 +374,62 @@ def test_table_writes_negative_exponent_once():
     result = json.loads(FIXTURE.read_text())
     result["vt_fit"]["length_exponent"] = -0.055
     assert "^--" not in mismatch.table(result)
+
+
+# seeds that ngspice would skip
+
+@pytest.mark.parametrize("seed, taken", [(0, False), (-1, False), (1, True), (2147483647, True), (2147483648, False),
+                                          (7.0, False), ("7", False), (True, False)],
+                         ids=["0", "-1", "1", "2^31-1", "2^31", "7.0", "text_7", "true"])
+def test_seed_range(tmp_path, monkeypatch, seed, taken):
+    # an ngspice that fails at once shows whether the seed got past the check
+    monkeypatch.setenv("NGSPICE", str(CASES / "fake_ngspice_fails.sh"))
+    expected = SpiceError if taken else MismatchError
+    with pytest.raises(expected, match="exited with 1" if taken else "--seed must be an integer from 1 to 2147483647"):
+        mismatch.measure("nfet_01v8", 2, seed, run_root=tmp_path / "run", quiet=True)
+
+
+# fields of a fit file
+
+@pytest.mark.parametrize("case, message", [
+    ("fit_avt_text.json", 'A_VT_mV_um is the text "5.47", not a number'),
+    ("fit_seed_text.json", 'seed is the text "seven", not an integer'),
+    ("fit_seed_zero.json", "seed is 0, but must be from 1 to 2147483647"),
+    ("fit_runs_bool.json", "runs is true, not an integer"),
+    ("fit_runs_fraction.json", "runs is 40.5, not an integer"),
+    ("fit_geometries_object.json", "geometries is a JSON object, not a list"),
+    ("fit_width_text.json", 'geometries[3].w_um is the text "0.42", not a number'),
+    ("fit_beta_fit_list.json", "beta_fit is a list of 3 values, not a JSON object"),
+    ("fit_top_list.json", "not a mismatch fit, it holds a list of 2 values, not a JSON object"),
+    ("mismatch_no_fit.json", 'vt_fit.A is the text "five", not a number'),
+])
+def test_fit_field_of_the_wrong_kind_fails(case, message):
+    with pytest.raises(MismatchError) as caught:
+        mismatch.load(CASES / case)
+    assert str(caught.value) == f"{CASES / case}: {message}"
+
+
+def test_whole_fit_case_loads():
+    fit = mismatch.load(CASES / "fit_whole.json")
+    assert fit["runs"] == 40 and fit["seed"] == 7 and len(fit["geometries"]) == 16
+
+
+@pytest.mark.parametrize("key, value, message", [
+    ("device", 7, "device is 7, not a text"),
+    ("runs", 1, "runs is 1, but must be at least 2"),
+    ("A_beta_pct_um", float("nan"), "A_beta_pct_um is NaN, not a number"),
+    ("correlation_dvt_dbeta", None, "correlation_dvt_dbeta is null, not a number"),
+    ("geometries", [], "geometries holds 0 values, but must hold at least 4"),
+])
+def test_fit_field_checks(tmp_path, key, value, message):
+    fit = json.loads((CASES / "fit_whole.json").read_text())
+    fit[key] = value
+    path = tmp_path / "fit.json"
+    path.write_text(json.dumps(fit))
+    with pytest.raises(MismatchError) as caught:
+        mismatch.load(path)
+    assert str(caught.value) == f"{path}: {message}"
+
+
+def test_default_fit_name_holds_runs_and_seed():
+    assert mismatch.default_name("nfet_01v8", 40, 7) == "nfet_01v8_runs40_seed7.json"

@@ -74,9 +74,6 @@ def library_cells(path=CONFIG):
 
 
 # read the signed-off cells once, on import
-CELLS = library_cells()
-
-
 def build(name, w, l):
     """Return a layout holding the named cell as its top cell."""
     if name not in DRAWN:
