@@ -2,6 +2,7 @@
 
 import json
 import math
+from fractions import Fraction
 from pathlib import Path
 
 
@@ -70,7 +71,7 @@ class Field:
 
     def number(self, low=None, high=None):
         value = self.value
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        if isinstance(value, bool) or not isinstance(value, (int, float, Fraction)) or not math.isfinite(value):
             self.fail(f"is {shown(value)}, not a number")
         if (low is not None and value < low) or (high is not None and value > high):
             self.fail(f"is {value!r}, but must be {bounds(low, high)}")
@@ -106,11 +107,12 @@ class Field:
 class File:
     """A JSON file whose faults are raised as the reading module's own error."""
 
-    def __init__(self, path, error, kind, missing=None):
+    def __init__(self, path, error, kind, missing=None, exact=False):
         self.path = Path(path)
         self.error = error
         self.kind = kind
         self.missing = missing or f"no such {kind}"
+        self.exact = exact
 
     def read(self):
         """Return the top of the file as a field, which must be a JSON object."""
@@ -121,7 +123,7 @@ class File:
         except UnicodeDecodeError:
             raise self.error(f"{self.path}: not a {self.kind}, it is not text") from None
         try:
-            data = json.loads(text)
+            data = json.loads(text, parse_float=Fraction if self.exact else float)
         except json.JSONDecodeError as error:
             # an error at the end of the text means the file was cut short
             if not text[error.pos:].strip():
@@ -133,6 +135,9 @@ class File:
         return Field(self, data, "")
 
 
-def read(path, error, kind, missing=None):
-    """Read a JSON file and return its top field, raising error with the file and the field named."""
-    return File(path, error, kind, missing).read()
+def read(path, error, kind, missing=None, exact=False):
+    """Read a JSON file and return its top field, raising error with the file and the field named.
+
+    With exact=True a decimal number is read as the Fraction of its text.
+    """
+    return File(path, error, kind, missing, exact).read()

@@ -1,13 +1,11 @@
 """Systematic error of a placement under a gradient"""
 
-import json
 import math
 import re
-from fractions import Fraction
-from pathlib import Path
 
 import numpy as np
 
+from . import fields
 from .patterns import PlacementError, load as load_placement
 from .sizing import linearity
 
@@ -34,36 +32,21 @@ def load_coefficients(path, exact=False):
 
     With exact=True every coefficient is a Fraction of its decimal text, for the proofs.
     """
-    path = Path(path)
-    if not path.is_file():
-        raise GradientError(f"{path}: no such gradient file")
-    try:
-        data = json.loads(path.read_text(), parse_float=Fraction if exact else float)
-    except (ValueError, UnicodeDecodeError):
-        raise GradientError(f"{path}: not a gradient file, the text is not JSON") from None
-    if not isinstance(data, dict):
-        raise GradientError(f"{path}: not a gradient file, it holds no fields")
-    for key in ("terms", "coordinates"):
-        if key not in data:
-            raise GradientError(f"{path}: not a gradient file, it has no '{key}'")
-    terms = data["terms"]
-    if not isinstance(terms, dict) or not terms:
-        raise GradientError(f"{path}: 'terms' must name at least one coefficient, as {{\"a10\": 0.015}}")
+    top = fields.read(path, GradientError, "gradient file", exact=exact)
+    terms = top["terms"]
+    entries = terms.entries()
+    if not entries:
+        terms.fail("names no coefficient, as {\"a10\": 0.015}")
     parsed = {}
-    for name, value in terms.items():
+    for name, field in entries:
         match = TERM.match(name)
         if not match:
-            raise GradientError(f"{path}: term '{name}' is not of the form a<i><j>, the coefficient of x^i y^j")
-        if isinstance(value, bool) or not isinstance(value, (int, float, Fraction)):
-            raise GradientError(f"{path}: term {name} is {json.dumps(value)}, not a number of volts")
-        if not math.isfinite(value):
-            raise GradientError(f"{path}: term {name} is not a finite number")
+            field.fail("is not of the form a<i><j>, the coefficient of x^i y^j")
+        value = field.number()
         parsed[(int(match.group(1)), int(match.group(2)))] = value if exact else float(value)
-    coordinates = data["coordinates"]
-    if not isinstance(coordinates, str) or coordinates not in COORDINATES:
-        raise GradientError(f"{path}: coordinates must be one of {', '.join(COORDINATES)}, "
-                            f"not {json.dumps(coordinates)}")
-    return {"terms": parsed, "coordinates": coordinates, "title": data.get("title", "")}
+    coordinates = top["coordinates"].text(tuple(COORDINATES))
+    title = top.value.get("title", "")
+    return {"terms": parsed, "coordinates": coordinates, "title": title if isinstance(title, str) else ""}
 
 
 def highest_order(terms):
@@ -202,28 +185,19 @@ class Curve:
 
 def curve_from_sizing(path, corner="tt"):
     """Segment curve of the sizing at one corner."""
-    path = Path(path)
-    if not path.is_file():
-        raise GradientError(f"{path}: no sizing, give --gm-id or run 'guidearray size' first")
-    try:
-        data = json.loads(path.read_text())
-    except (ValueError, UnicodeDecodeError):
-        raise GradientError(f"{path}: not a sizing, the text is not JSON") from None
-    curves = data.get("segment_curves") if isinstance(data, dict) else None
-    if not isinstance(curves, dict):
+    top = fields.read(path, GradientError, "sizing", missing="no sizing, give --gm-id or run 'guidearray size' first")
+    if "segment_curves" not in top.value:
         raise GradientError(f"{path}: the sizing holds no segment curves, rerun 'guidearray size' or give --gm-id")
-    if corner not in curves:
+    curves = top["segment_curves"]
+    if corner not in curves.group():
         raise GradientError(f"{path}: the sizing has no segment curve at corner '{corner}', "
-                            f"only at {', '.join(curves)}")
+                            f"only at {', '.join(curves.value)}")
     curve = curves[corner]
-    request = data.get("request")
-    if not isinstance(curve, dict) or not isinstance(request, dict):
-        raise GradientError(f"{path}: the segment curve at {corner} is not a table")
-    for key, where in (("gate_V", curve), ("id_A", curve), ("iunit_A", request)):
-        if key not in where:
-            raise GradientError(f"{path}: the sizing has no {key} for the segment curve at {corner}")
-    return Curve(curve["gate_V"], curve["id_A"], request["iunit_A"], corner, curve.get("drain_V"),
-                 source=f"{path} at {corner}")
+    gate = [field.number() for field in curve["gate_V"].items(least=2)]
+    current = [field.number() for field in curve["id_A"].items(least=2)]
+    drain = curve["drain_V"].number() if "drain_V" in curve.group() else None
+    iunit = top["request"]["iunit_A"].positive()
+    return Curve(gate, current, iunit, corner, drain, source=f"{path} at {corner}")
 
 
 def model_of(model):

@@ -61,7 +61,7 @@ def test_stress_file_reads():
 
 @pytest.mark.parametrize("case, message", [
     ("nosuch_gradient.json", "no such"),
-    ("gradient_garbled.json", "a10 is \"fifteen mV\", not a number"),
+    ("gradient_garbled.json", "terms.a10 is the text \"fifteen mV\", not a number"),
     ("gradient_bad_term.json", "b20"),
     ("gradient_bad_value.json", "steep"),
     ("gradient_bad_unit.json", "furlong"),

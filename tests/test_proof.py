@@ -222,7 +222,7 @@ def test_prove_command_names_bad_input(capsys):
 
 @pytest.mark.parametrize("case, message", [
     ("nosuch_gradient.json", "no such"),
-    ("proof_gradient_garbled.json", "a10 is \"fifteen mV\", not a number"),
+    ("proof_gradient_garbled.json", "terms.a10 is the text \"fifteen mV\", not a number"),
     ("gradient_hand_linear.json", "not a rim-coordinate gradient"),
 ])
 def test_bad_gradient_fails_table1(case, message):
