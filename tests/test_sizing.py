@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from guidearray import mismatch, sizing, sizing_report, spice
+from guidearray import gradient, mismatch, sizing, sizing_report, spice
 from guidearray.cli import main
 from guidearray.layout.build import segment_size
 from guidearray.mismatch import MismatchError
@@ -606,3 +606,20 @@ def test_unit_bench_takes_the_lowest_outp(levels):
 def test_unit_bench_rounds_to_the_mv():
     text = sizing_report.unit_bench(bench_result([("ss", 0.8595001), ("tt", 1.2)]))
     assert ".param outp_fs_v=0.860\n" in text
+
+
+def test_short_form_keeps_the_chosen_segment_curve(short):
+    """The gradient analysis reads the chosen segment's swept current, at every corner, from the sizing."""
+    result = short["result"]
+    curves = result["segment_curves"]
+    assert set(curves) == set(spice.CORNERS)
+    table = json.loads((short["folder"] / "gmid" / "tt.json").read_text())
+    index = [(row["w_um"], row["l_um"]) for row in table["devices"]].index(CHOSEN)
+    assert curves["tt"]["gate_V"] == table["gate_V"]
+    assert curves["tt"]["id_A"] == table["devices"][index]["id_A"]
+    assert curves["tt"]["drain_V"] == sizing.TABLE_DRAIN
+
+    # the gm/ID of the curve at the segment current is the sizing's own
+    model = gradient.curve_from_sizing(short["folder"] / "out" / "dac6.json", "tt").describe(3)
+    print(f"curve at tt: gm/ID {model['gm_id']:.3f} 1/V, sizing {result['chosen']['corners']['tt']['gm_id']:.3f} 1/V")
+    assert model["gm_id"] == pytest.approx(result["chosen"]["corners"]["tt"]["gm_id"], rel=0.01)
