@@ -165,11 +165,12 @@ def gradient_command(args):
         model = gradient.FirstOrder(args.gm_id)
     else:
         model = gradient.curve_from_sizing(args.sizing, args.corner)
+    if args.json:
+        need_file(args.json, "--json")
     result = gradient.run(args.placement, args.coeffs, model, args.order, args.mode)
     print(gradient.table(result))
     if args.json:
-        Path(args.json).parent.mkdir(parents=True, exist_ok=True)
-        Path(args.json).write_text(json.dumps(result, indent=1) + "\n")
+        write_files({Path(args.json): json.dumps(result, indent=1) + "\n"})
         print(f"gradient: wrote {args.json}")
     if args.check and result["inl_lsb"] > gradient.INL_LIMIT:
         raise gradient.GradientError(f"systematic INL {result['inl_lsb']:.4f} LSB of {result['pattern']} is above "

@@ -98,10 +98,6 @@ class Curve:
     kind = "curve"
 
     def __init__(self, gate, current, iunit, corner="tt", drain=None, source="curve"):
-        for values in (gate, current):
-            if not isinstance(values, (list, tuple, np.ndarray)) or not all(
-                    isinstance(value, (int, float, np.floating)) and not isinstance(value, bool) for value in values):
-                raise GradientError(f"{source}: the segment curve holds a value that is not a number")
         gate = np.asarray(gate, dtype=float)
         current = np.asarray(current, dtype=float)
         if gate.ndim != 1 or gate.shape != current.shape or len(gate) < 2 * FIT_DEGREE:

@@ -1,8 +1,6 @@
 """Placement of the unit array"""
 
-import json
 import math
-from pathlib import Path
 
 from . import fields
 from .arrays import PATTERNS, ROLES, SEGMENTS
@@ -372,14 +370,6 @@ def finish(pattern, units, dummies, slots, position, centre, sequence, pitch_x, 
         "sequence": sequence,
         "slots": records,
     }
-
-
-def write(placement, folder):
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    path = folder / f"{placement['pattern']}.json"
-    path.write_text(json.dumps(placement, indent=1) + "\n")
-    return path
 
 
 def slot_name(index, slot):

@@ -21,7 +21,9 @@ def placed(pattern):
 
 
 def written(placement, folder):
-    return patterns.write(placement, folder)
+    path = Path(folder) / f"{placement['pattern']}.json"
+    path.write_text(json.dumps(placement))
+    return path
 
 
 def mirrored_circ2(monkeypatch):

@@ -82,11 +82,3 @@ def build(name, w, l):
     DRAWN[name](layout, w, l)
     return layout
 
-
-def write(name, w, l, folder):
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    layout = build(name, w, l)
-    path = folder / f"{name}.gds"
-    layout.write(str(path))
-    return path
