@@ -99,15 +99,18 @@ def layout_command(args):
         raise LayoutError(f"unknown cell '{unknown[0]}': drawn cells are {', '.join(DRAWN)}")
     check_size("nfet_01v8", w, l, 1)
 
-    # draw every cell, then write them together
+    # draw every cell, then write them together with the files typed out beside them
     drawn = {}
     for name in names:
+        texts = {}
         with tempfile.TemporaryDirectory() as folder:
             scratch = Path(folder) / f"{name}.gds"
-            build(name, w, l).write(str(scratch))
+            build(name, w, l, args.placements, texts).write(str(scratch))
             drawn[out / f"{name}.gds"] = scratch.read_bytes()
-    for path, name in zip(write_files(drawn), names):
-        print(f"layout {name}: {path} (segment W = {w} um, L = {l} um)")
+        drawn.update({out / file: text for file, text in texts.items()})
+        print(f"layout {name}: drawn (segment W = {w} um, L = {l} um)")
+    for path in write_files(drawn):
+        print(f"layout: wrote {path}")
 
 
 def mismatch_command(args):
@@ -268,6 +271,9 @@ def parser():
     draw.add_argument("--out", default="build/gds", help="folder of the GDS files, never a .json name (default: %(default)s)")
     draw.add_argument("--sizing", default=DEFAULT_SIZING,
                       help="sizing that gives the segment's W and L, read when --w and --l are not given (default: %(default)s)")
+    draw.add_argument("--placements", default="build/placement",
+                      help="folder of the placement files <pattern>.json that the unit arrays are drawn from "
+                           "(default: %(default)s)")
     draw.add_argument("--w", type=number("um"),
                       help="segment W in um, at least 0.42 um, given with --l (default: the sizing's)")
     draw.add_argument("--l", type=number("um"),

@@ -6,6 +6,7 @@ from pathlib import Path
 
 import klayout.db as kdb
 
+from .cs_array import CsArray
 from .draw import pin
 from .rules import LayoutError
 from .sw_cell import PORTS as SWITCH_PORTS, draw_sw_cell
@@ -38,15 +39,32 @@ def new_layout():
     return layout
 
 
-def draw_switch_top(layout, w, l):
+def draw_switch_top(layout, w, l, placements):
     """Draw the switch cell on its own, with its pins labelled."""
     switch = draw_sw_cell(layout)
     for port in SWITCH_PORTS:
         metal = "met1" if port in ("VDD", "VSS") else "met2"
         pin(switch.cell, metal, port, switch.pins[port])
+    return {}
 
 
-DRAWN = {"sw_cell": draw_switch_top, "unit_slice": draw_unit_slice}
+def draw_slice_top(layout, w, l, placements):
+    draw_unit_slice(layout, w, l)
+    return {}
+
+
+def array_drawer(pattern):
+    """Draw the unit array of a placement, returning its netlist and report to write beside the GDS."""
+    def draw(layout, w, l, placements):
+        array = CsArray(Path(placements) / f"{pattern}.json", w, l)
+        array.draw(layout)
+        return {f"{array.name}.spice": array.spice(COMMAND), f"{array.name}.md": array.report(COMMAND)}
+    return draw
+
+
+COMMAND = "guidearray layout"
+DRAWN = {"sw_cell": draw_switch_top, "unit_slice": draw_slice_top,
+         "cs_array_hex": array_drawer("hex"), "cs_array_circ2": array_drawer("circ2")}
 
 
 def library_cells(path=CONFIG):
@@ -73,12 +91,17 @@ def library_cells(path=CONFIG):
     return tuple(cells)
 
 
-# read the signed-off cells once, on import
-def build(name, w, l):
-    """Return a layout holding the named cell as its top cell."""
+def build(name, w, l, placements="build/placement", texts=None):
+    """Return a layout holding the named cell as its top cell.
+
+    Files that the cell's drawing types out beside its GDS (a netlist, a
+    report) are added to texts by name.
+    """
     if name not in DRAWN:
         raise LayoutError(f"unknown cell '{name}': drawn cells are {', '.join(DRAWN)}")
     layout = new_layout()
-    DRAWN[name](layout, w, l)
+    made = DRAWN[name](layout, w, l, placements)
+    if texts is not None:
+        texts.update(made)
     return layout
 

@@ -67,28 +67,40 @@ RULES = {
     "li1.area": 56100,           # li.6, nm2
     "mcon.size": 170,            # ct.1
     "mcon.space": 190,           # ct.2
+    "met1.width": 140,           # m1.1
+    "met1.space": 140,           # m1.2
     # metals and vias
     "met1.enclose_mcon": 30,     # m1.4
     "met1.enclose_mcon_end": 60,  # m1.5
     "met1.area": 83000,          # m1.6, nm2
     "via.size": 150,             # via.1a
+    "via.space": 170,            # via.2
     "met1.enclose_via": 55,      # via.4a
     "met1.enclose_via_end": 85,  # via.5a
+    "met2.width": 140,           # m2.1
+    "met2.space": 140,           # m2.2
     "met2.enclose_via": 55,      # m2.4
     "met2.enclose_via_end": 85,  # m2.5
     "met2.area": 67600,          # m2.6, nm2
     "via2.size": 200,            # via2.1a
+    "via2.space": 200,           # via2.2
     "met2.enclose_via2": 40,     # via2.4
     "met2.enclose_via2_end": 85,  # via2.5
+    "met3.width": 300,           # m3.1
+    "met3.space": 300,           # m3.2
     "met3.enclose_via2": 65,     # m3.4
     "met3.area": 240000,         # m3.6, nm2
     "via3.size": 200,            # via3.1
+    "via3.space": 200,           # via3.2
     "met3.enclose_via3": 60,     # via3.4
     "met3.enclose_via3_end": 90,  # via3.5
+    "met4.width": 300,           # m4.1
+    "met4.space": 300,           # m4.2
     "met4.enclose_via3": 65,     # m4.3
     "met4.area": 240000,         # m4.4a, nm2
     # routing pitches of the technology LEF of the kit's high-density standard cells
     "met2.pitch": 460,
+    "met3.pitch": 680,
     "met4.pitch": 920,
 }
 

@@ -50,15 +50,17 @@ def pitch(w_nm, l_nm):
     return width, height
 
 
-def draw_segment(layout, name, w, l, role="active"):
+def draw_segment(layout, name, w, l, role="active", drain_metal="met2"):
     """Draw one segment cell of nfet_01v8 with the given W and L in um.
 
-    An active segment brings its drain up to met2 at the centre of its drain
-    column. A reference segment ties its drain to the bias rail. A dummy ties
-    gate, drain and source to VSS and has no bias rail.
+    An active segment brings its drain up to drain_metal (met1 or met2) at the
+    centre of its drain column. A reference segment ties its drain to the bias
+    rail. A dummy ties gate, drain and source to VSS and has no bias rail.
     """
     if role not in ROLES:
         raise LayoutError(f"segment role must be one of {', '.join(ROLES)}, got {role!r}")
+    if drain_metal not in ("met1", "met2"):
+        raise LayoutError(f"an active drain is brought up to met1 or met2, got {drain_metal!r}")
     w_nm, l_nm = check_size("nfet_01v8", w, l, 1)
     width, height = pitch(w_nm, l_nm)
     shift = on_grid((width - (2 * diffusion_end() + l_nm)) // 2)
@@ -96,7 +98,7 @@ def draw_segment(layout, name, w, l, role="active"):
 
     # lead an active drain up to met2, or tie a reference drain to the bias rail
     if role == "active":
-        via_stack(cell, drain_x, drain_y, "li1", "met2")
+        via_stack(cell, drain_x, drain_y, "li1", drain_metal)
     else:
         pads = via_stack(cell, drain_x, drain_y, "li1", "met1")
         pad = pads["met1"]
