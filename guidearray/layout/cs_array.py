@@ -339,11 +339,13 @@ class CsArray:
                      track.drain_y + STACK_PAD_MET3 // 2)
                 cut(top, "via3", track.x, y)
         trunk_reach = R["via2.size"] // 2 + R["met3.enclose_via3_end"] + 2 * GRID
+        self.trunks = {}
         for unit, members in by_unit.items():
             y = trunk_y[unit]
             left = min(track.x for track in members) - trunk_reach
             right = max(track.x for track in members) + trunk_reach
-            rect(top, "met3", left, y - TRUNK // 2, right, y + TRUNK // 2)
+            self.trunks[unit] = rect(top, "met3", left, y - TRUNK // 2, right, y + TRUNK // 2)
+        self.tracks, self.bottom = tracks, bottom
 
         # run the IREF strap down past the channel
         rect(top, "met2", strap_x - STRAP_WIDTH // 2, bottom, strap_x + STRAP_WIDTH // 2,
