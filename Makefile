@@ -8,7 +8,7 @@ SIZING = build/sizing/dac6.json
 PATTERNS = simple centroid circ2 hex
 PLACEMENTS = $(PATTERNS:%=build/placement/%.json)
 
-.PHONY: all mismatch sizing placements study layout test signoff accept-sizing clean
+.PHONY: all mismatch sizing placements study layout test signoff accept-sizing accept-layout clean
 
 all: layout placements
 
@@ -53,6 +53,11 @@ layout: $(SIZING) $(PLACEMENTS)
 accept-sizing: $(SIZING)
 	cp build/sizing/sizing.md doc/sizing.md
 	cp build/sizing/cs_seg.spice build/sizing/cs_dummy.spice cells/
+
+# take new array netlists and reports into the committed copies
+accept-layout: layout
+	cp build/gds/cs_array_hex.spice build/gds/cs_array_circ2.spice cells/
+	cp build/gds/cs_array_hex.md build/gds/cs_array_circ2.md doc/
 
 test: $(BIN)/guidearray
 	$(BIN)/python -m pytest -v tests

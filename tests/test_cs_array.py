@@ -232,3 +232,11 @@ def test_pins_leave_in_the_order_the_report_lists(tmp_path):
 ])
 def test_even_spread_takes_the_cheaper_assignment_in_either_order(targets, choices, expected):
     assert evenly(targets, choices) == expected
+
+
+def test_readme_gives_the_pin_order_of_the_committed_report():
+    report = (ROOT / "doc" / "cs_array_hex.md").read_text()
+    order = re.findall(r"^\| \d+ \| `(U\d+)` \|", report, re.MULTILINE)
+    readme = (ROOT / "README.md").read_text()
+    block = readme.split("The pins of `cs_array_hex`, from left to right:")[1].split("\n\n")[1]
+    assert len(order) == 63 and block.split() == order
