@@ -24,7 +24,7 @@ Every active segment leads its drain along met1 to its own vertical track over i
 | tracks of the busiest column | 16 |
 | share of the track positions used | 252 of 288 (88 %) |
 
-If the drains above the centroid were led to a second channel over the array, the busiest column would need 8 tracks and a pitch of 2760 nm instead of 5060 nm. The array would then be about 49.7 um wide, but each unit with segments on both sides would need a trunk in both channels and a path from the upper channel down to its pin.
+If the drains above the centroid were led to a second channel over the array, the busiest column would need 8 tracks and a pitch of 2760 nm instead of 5060 nm, and the rows could close up to 2760 nm. Every unit has segments on both sides of the centroid, so both channels would need a trunk for every unit, and the 63 nets of the upper channel would need tracks of their own down the side of the array (three to every 0.92 um on met2 and met4) to reach the pins. With the channel of the height drawn here, the whole cell would come to about 9,447 um2 against the 12,196 um2 drawn. That routing is not drawn. The closer rows would leave no room for the tap strips between them, which LU.2 needs, and the estimate leaves out what the substrate taps would add.
 
 ## Unit pins
 
