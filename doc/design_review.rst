@@ -41,12 +41,12 @@ The plan of dac6 was reviewed before any design work (R1 to R9), and again once 
      - Magic lists source and drain in no fixed order, and the cascode source is on the unit net too, so a segment found by its drain net could be missed or the cascode gate could be moved instead.
      - medium
      - A segment is a device with its gate on the bias net, one diffusion on a unit net and the other on ``VSS``, in either order. The bench fails unless it finds exactly the pattern's segment count for every unit and for the reference.
-     - A test that offsets one unit of an extracted netlist, and one with source and drain exchanged (not built yet).
+     - ``guidearray/segments.py`` finds the segments this way, and its tests in ``tests/test_segments.py`` include source and drain exchanged, a cascode on a unit net, and a unit with one segment too few or too many. On the extracted ``cs_array_hex`` it finds 3 segments in each of the 63 units and in the reference. The test that offsets one unit of an extracted netlist comes with the gradient bench (not built yet).
    * - R7
      - In the hex array about 17 segments share one column near the centre, each with its own drain track, so the tracks set a pitch of about 5.5 um and the core comes to about 15,700 um2 rather than 9,000 um2.
      - medium
      - The placer takes the pitch as the larger of the segment cell and the track demand, from the kit's metal pitches, and the sizing report prints both. The area budget was redone.
-     - The pitch tests in ``tests/test_patterns.py``, where the tracks and where the cell dominate, the test that only active segments are counted as tracks (a reference segment ties its drain to the bias rail), and the ``core_area`` row (not built yet).
+     - The pitch tests in ``tests/test_patterns.py``, where the tracks and where the cell dominate, the test that only active segments are counted as tracks (a reference segment ties its drain to the bias rail), the drawn arrays of every pattern at the placer's pitch with no track or via closer than the kit's spacing (``tests/test_cs_array.py``), the refusal of a pitch one step under the track demand, and the ``core_area`` row (not built yet).
    * - R8
      - A plain law fitted over 1 to 8 um squares gives A_VT 29 % above the model's value, and the kit has no current-factor term to compare A_beta with, so the planned cross-check could not pass.
      - medium
@@ -56,7 +56,7 @@ The plan of dac6 was reviewed before any design work (R1 to R9), and again once 
      - A 30 % shorter L makes a unit at most 41 % strong, which gives a DNL of about 0.4 LSB, inside the 0.5 LSB bound, so ``dnl_yield`` is expected to miss the L-cut fault.
      - known weakness
      - None in the design, which is not made weaker to catch a fault. LVS is the catch, and a miss of the DNL entry is listed with the measured DNL.
-     - Fault ``unit_l_cut`` for LVS and for ``dnl_yield`` (not built yet).
+     - Fault ``unit_l_cut``, which LVS of ``cs_array_hex`` catches on the merged device of unit 0 (L 1.05 um in the layout against 1.5 um). Its ``dnl_yield`` half waits for the static bench (not built yet).
    * - R10
      - The analysis turned a threshold shift into a current with gm/ID alone. The hex rotations cancel that first-order part, so what is left is the curvature of the segment current acting on the spread of the shifts inside each orbit. A schematic run of the hex array gave 0.0109 LSB where the analysis gave 0.0077 LSB. The core's gradient bench moves all segments of a unit by the unit's mean shift, so it sees less than the device does.
      - medium
