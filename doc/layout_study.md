@@ -24,6 +24,17 @@ The figures below are from those commands with the segment of the sizing report 
 
 The drain tracks set the pitch of every pattern. The busiest hex column holds 16 active segments and one reference segment, so leaving the reference out of the count takes the hex pitch from 5.52 um to 5.06 um and the array with its dummy ring from about 8,000 um2 to 6,730 um2.
 
+## The drawn arrays
+
+`guidearray layout` draws the hex and circ2 arrays from these placements at the placer's pitch, with the guard ring, the tap strips between the rows and the channel of one met3 trunk per unit below. Every active segment takes its own track, so the tracks of the busiest column fill its pitch exactly, and no track or via of any of the four patterns comes closer than the kit's spacing (`tests/test_cs_array.py`). The figures below come from the reports that `guidearray layout` writes beside each GDS, on commit 5cfd572 (the report of each array is committed in `doc/`).
+
+| Array | Slots at the placer's pitch (um) | Array with rings (um) | Channel (um) | Whole cell (um2) | Track positions used |
+|---|---|---|---|---|---|
+| `cs_array_hex` | 86.02 by 83.22 | 86.04 by 82.29 | 86.04 by 44.40 | 10,900 | 189 of 272 |
+| `cs_array_circ2` | 91.08 by 91.08 | 91.10 by 89.47 | 91.10 by 44.40 | 12,196 | 252 of 288 |
+
+The drawn array with its rings is within 0.1 um of the placer's extent in width. In height it is smaller, because the placer counts a full pitch for each row, while the cells are only 1.78 um tall. The channel of 63 trunks is about 35 % of the hex cell. The report of each array estimates how much drains led to both edges would save, and why that routing is not drawn.
+
 ## Table 1 of the matching paper
 
 The matching paper (He, Yap, Chen and Geiger, "Nth Order Circular Symmetry Pattern and Hexagonal Tessellation", Section 4, Table 1) compares the worst mismatch of two devices A and B in five cells. `guidearray prove --table1` reproduces the two zeros of the paper exactly in sympy. For the second-order circle, A takes the four X points and B the four Y points of the paper's Section 3.1, and for the hexagon A and B take the two interleaved three-point sets of Section 3.2. Their mismatch is an exact zero for every quadratic gradient and every rotation of the cell.
