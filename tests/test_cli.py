@@ -8,8 +8,9 @@ from pathlib import Path
 
 import pytest
 
-from guidearray import cli, fields, mismatch, plots, sizing, sizing_report
+from guidearray import cli, fields, mismatch, patterns, plots, sizing, sizing_report
 from guidearray.cli import main
+from guidearray.layout.segment import pitch as segment_pitch
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -273,9 +274,21 @@ def test_layout_writes_no_cell_when_a_later_one_fails(workspace, monkeypatch, ca
     assert not (workspace / "gds").exists()
 
 
-def test_layout_writes_both_cells(workspace):
-    assert run(["layout", "--w", "1", "--l", "1", "--out", "gds"]) == 0
-    assert sorted(path.name for path in (workspace / "gds").iterdir()) == ["sw_cell.gds", "unit_slice.gds"]
+def test_layout_writes_every_signed_off_cell(workspace):
+    (workspace / "placement").mkdir()
+    for pattern in ("hex", "circ2"):
+        placement = patterns.place(pattern, 63, 1, cell_nm=segment_pitch(1000, 1000))
+        (workspace / "placement" / f"{pattern}.json").write_text(json.dumps(placement))
+    assert run(["layout", "--w", "1", "--l", "1", "--out", "gds", "--placements", "placement"]) == 0
+    assert sorted(path.name for path in (workspace / "gds").iterdir()) == [
+        "cs_array_circ2.gds", "cs_array_circ2.md", "cs_array_circ2.spice",
+        "cs_array_hex.gds", "cs_array_hex.md", "cs_array_hex.spice", "sw_cell.gds", "unit_slice.gds"]
+
+
+def test_layout_writes_nothing_when_one_array_has_no_placement(workspace, capsys):
+    assert run(["layout", "--w", "1", "--l", "1", "--out", "gds", "--placements", "placement"]) == 1
+    assert "no such placement file" in capsys.readouterr().err
+    assert not (workspace / "gds").exists()
 
 
 # field checks shared by the loaders
