@@ -260,9 +260,6 @@ def test_drawn_ring_is_closed(name):
     assert ring_problems(top) == []
 
 
-@pytest.mark.xfail(strict=True, reason="each side of the ring centres its own row of contacts, so the slack of two "
-                                       "rows meets at every corner and leaves a gap of 0.38 to 0.52 um there, "
-                                       "wider than one pitch")
 @pytest.mark.parametrize("name", RINGS)
 def test_drawn_ring_contacts_evenly_spaced(name):
     _, top = drawn_ring(name)
@@ -298,7 +295,8 @@ def test_ring_check_reports_missing_contact(name, cut):
                         key=lambda shape: shape.bbox().left)
     middle = bottom_row[len(bottom_row) // 2]
     before = bottom_row[len(bottom_row) // 2 - 1].bbox().center()
+    after = bottom_row[len(bottom_row) // 2 + 1].bbox().center()
     shapes.erase(middle)
     new = set(contact_gaps(planted)) - set(contact_gaps(top))
-    gap = 2 * PITCH[cut] - SIZE[cut]
+    gap = after.x - before.x - SIZE[cut]
     assert new == {f"{cut} gap of {gap} nm after ({before.x}, {before.y})"}

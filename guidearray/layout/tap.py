@@ -3,7 +3,7 @@
 import klayout.db as kdb
 
 from .draw import cut_positions, layer, rect
-from .rules import LayoutError, RULES as R
+from .rules import GRID, LayoutError, RULES as R
 from .vias import MET1_TRACK
 
 # licon.7 asks for 0.12 um of tap beyond a contact, so a tap strip is 0.41 um across
@@ -73,6 +73,46 @@ def draw_tap_strip(cell, x0, y0, x1, y1, kind="p"):
     return rect(cell, "met1", line - reach, low - reach + half, line + reach, high + reach - half)
 
 
+def even_places(span, steps):
+    """Split a span in nm into the given number of steps on the grid, returning the step ends from 0 to span."""
+    if steps == 0:
+        return [0]
+    units = span // GRID
+    return [GRID * (index * units // steps) for index in range(steps + 1)]
+
+
+def step_count(span, size, space):
+    """Steps between two cut centres a span apart, each step from one pitch to one pitch and a cut, or None."""
+    pitch = size + space
+    if span < 0 or span % GRID:
+        return None
+    if span == 0:
+        return 0
+    steps = span // pitch
+    return steps if steps and span <= steps * (pitch + size) else None
+
+
+def ring_plan(width, height, size, space, row_end):
+    """Choose where the corner cuts of a ring of cuts sit, so that every side fills evenly.
+
+    The ring's centre line is width by height. Each corner holds a cut on the bottom or top row,
+    at least row_end from the corner, and the nearest cut of the left or right side sits far
+    enough up the side to clear it. Returns (row offset, row steps, side offset, side steps).
+    """
+    pitch = size + space
+    for along in range(row_end, size, GRID):
+        row_steps = step_count(width - 2 * along, size, space)
+        if row_steps is None:
+            continue
+
+        # keep the corner gap within one pitch and the side's cut a space clear of the row's
+        for up in range(pitch, pitch + size - along + 1, GRID):
+            side_steps = step_count(height - 2 * up, size, space)
+            if side_steps is not None:
+                return along, row_steps, up, side_steps
+    return None
+
+
 def draw_guard_ring(cell, inner):
     """Draw a closed p+ ring of tap, contacts, li1 and met1 around the box inner.
 
@@ -92,13 +132,23 @@ def draw_guard_ring(cell, inner):
     reach = MET1_TRACK // 2
     cell.shapes(layer(cell, "met1")).insert(ring(middle.enlarged(reach, reach), middle.enlarged(-reach, -reach)))
 
-    # place the contact rows, the bottom and top rows keeping 0.08 um of li1 towards the corners (li.5)
-    end = half - R["li1.enclose_end"]
+    # spread the cuts evenly between cuts at the corners
+    # A licon1 sits 0.08 um along the row from each corner, so that li1 still encloses it by
+    # li.5 there. An mcon can sit on the corner itself, where met1 encloses it by m1.5 all round.
+    row_ends = {"licon1": R["li1.enclose_end"], "mcon": 0}
     for cut, size, space in (("licon1", R["licon.size"], R["licon.space"]),
                              ("mcon", R["mcon.size"], R["mcon.space"])):
-        for line in (middle.bottom, middle.top):
-            contacts_along(cell, middle.left - end, middle.right + end, line, True, cut, size, space)
-        for line in (middle.left, middle.right):
-            contacts_along(cell, middle.bottom + half + space, middle.top - half - space,
-                           line, False, cut, size, space)
+        plan = ring_plan(middle.width(), middle.height(), size, space, row_ends[cut])
+        if plan is None:
+            raise LayoutError(f"no even ring of {cut} fits a guard ring of {inner.width()} by {inner.height()} nm inside")
+        along, row_steps, up, side_steps = plan
+        reach = size // 2
+        for offset in even_places(middle.width() - 2 * along, row_steps):
+            x = middle.left + along + offset
+            for y in (middle.bottom, middle.top):
+                rect(cell, cut, x - reach, y - reach, x + reach, y + reach)
+        for offset in even_places(middle.height() - 2 * up, side_steps):
+            y = middle.bottom + up + offset
+            for x in (middle.left, middle.right):
+                rect(cell, cut, x - reach, y - reach, x + reach, y + reach)
     return outer
