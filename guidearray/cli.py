@@ -194,6 +194,17 @@ def prove_command(args):
         raise CommandError("not every claim was proved")
 
 
+def ringcheck_command(args):
+    from . import ringcheck
+
+    report = ringcheck.check(args.gds)
+    for fault in report.faults:
+        print(f"ringcheck: {fault}")
+    if report.faults:
+        raise CommandError(f"{args.gds}: {len(report.faults)} ring or dummy faults")
+    print(f"ringcheck {report.summary}")
+
+
 class Parser(argparse.ArgumentParser):
     """Argument parser that reports a bad argument in one line."""
 
@@ -360,6 +371,10 @@ def parser():
     prover.add_argument("--gm-id", type=number("1/V"), default=8.0,
                         help="gm/ID of the two devices of --table1 in 1/V, above 0 (default: %(default)s)")
     prover.set_defaults(run=prove_command)
+
+    ring = commands.add_parser("ringcheck", help="check the guard ring and the dummy neighbours of a GDS")
+    ring.add_argument("gds", help="GDS file of one top cell, read as drawn")
+    ring.set_defaults(run=ringcheck_command)
     return top
 
 
