@@ -59,6 +59,22 @@ The build writes the report and the netlists to `build/sizing/`, and signoff com
 
 `guidearray prove` proves the cancellation claims of the patterns in exact arithmetic, and `--placement` checks every orbit of a placement file. The layout study compares the patterns and Table 1 of the matching paper.
 
+## Ring check
+
+`guidearray ringcheck GDS` reads the single top cell of a GDS, flattened, and checks the guard ring and the dummy neighbours of the segment array. It prints one line for each fault and exits non-zero when there is any, and on a clean layout it prints one summary line. A missing or garbled file, a file with no cell or with several top cells, a layout with no gate and a lattice that cannot be told are failures with a one-line message.
+
+| Item | Requirement |
+|---|---|
+| array gates | every gate (poly over diff) of the most common drawn size, which every segment and dummy shares |
+| tap ring | a tap shape with a hole around every array gate, rectangular so that its centre line can be followed |
+| `licon1` on the ring | covered by tap and li1, no gap between neighbouring cuts along the centre line above 340 nm (size and space) |
+| `mcon` on the ring | covered by li1 and met1, no gap above 360 nm |
+| li1 and met1 | each a closed loop over the tap, all round the ring |
+| ring net | the one net that carries the text `VSS` on a metal's label layer, reached through the metals and vias |
+| neighbours | a segment or dummy at each lattice place next to every active and reference segment: six on a hex lattice, four on a grid |
+
+A gate whose poly is on the `VSS` net is a dummy, and any other array gate is an active or reference segment. The lattice is inferred from the gate centres. The row step is the smallest y difference between rows, the x step is the smallest x difference within a row, and the lattice is hex when adjacent rows are offset by half the x step. A neighbour must sit within 5 nm of its lattice place. Gates of other sizes, such as those of the switch cell in `unit_slice`, are counted in the summary and not checked.
+
 ## Set-up and use
 
 You need the tools of the machine: `signoff` (the project's sign-off command), ngspice, Magic, Netgen, KLayout, Python 3.11 and the sky130A kit under `$PDK_ROOT`. Everything else is installed into a virtual environment by the Makefile.
@@ -81,7 +97,7 @@ CI runs `.ci/run`, which installs into a fresh virtual environment, runs `make t
 
 | Folder | Contents |
 |---|---|
-| `guidearray/` | `cli.py`, `mismatch.py`, `sizing.py` and its report, `patterns.py`, `gradient.py`, `proof.py`, `spice.py` (the ngspice jobs of the tool's own studies), `plots.py` |
+| `guidearray/` | `cli.py`, `mismatch.py`, `sizing.py` and its report, `patterns.py`, `gradient.py`, `proof.py`, `ringcheck.py`, `spice.py` (the ngspice jobs of the tool's own studies), `plots.py` |
 | `guidearray/layout/` | `rules.py` (the kit's rule values), one module per device and one per cell |
 | `cells/` | hand-written SPICE subcircuits of the cells |
 | `benches/` | ngspice decks that signoff runs |

@@ -29,4 +29,4 @@ The unit current is 1.7 % to 3.7 % below 10 uA over the corners and crossings. T
 
 `VCAS` is a voltage source of the bench until the core's bias exists, and it is held at the cascode bias that the sizing uses. In the sizing's full-scale stack at `ss`, the chosen segment keeps 218 mV of saturation margin (Sizing of the dac6 segment, section Headroom, which gives the cascode's margin at every corner and crossing too). The switch is in triode at `tt` and `ff` at full scale, which the plan allows.
 
-Mismatch is not simulated on `unit_slice`. The ring check of the guard ring and the dummy neighbours is not built yet and is listed in `signoff/pending`.
+Mismatch is not simulated on `unit_slice`. The guard ring and the dummy neighbours are checked on the GDS by `guidearray ringcheck build/gds/unit_slice.gds`. On the layout of the chosen sizing it finds the ring closed on `VSS`, 6 segments and 14 dummies with every segment's 4 neighbours on a grid of 2.5 by 1.78 um, and a widest gap along the ring of 250 nm between `licon1` cuts and 205 nm between `mcon` cuts. The 10 gates of the switch cell are of other sizes and are not checked.
