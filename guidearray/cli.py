@@ -201,7 +201,8 @@ def ringcheck_command(args):
     for fault in report.faults:
         print(f"ringcheck: {fault}")
     if report.faults:
-        raise CommandError(f"{args.gds}: {len(report.faults)} ring or dummy faults")
+        count = len(report.faults)
+        raise CommandError(f"{args.gds} fails the ring check with {count} fault{'' if count == 1 else 's'}")
     print(f"ringcheck {report.summary}")
 
 

@@ -58,6 +58,10 @@ def um(x, y):
     return f"({x / 1000:.3f}, {y / 1000:.3f}) um"
 
 
+def gates_of(count):
+    return "1 array gate lies" if count == 1 else f"{count} array gates lie"
+
+
 def nm(value):
     return f"{value:.0f}" if value == int(value) else f"{value:.1f}"
 
@@ -328,7 +332,7 @@ def check(path, progress=None):
         faults.append(f"no closed tap ring: no tap shape with a hole surrounds any of the {len(array)} array gates")
     elif outside:
         centre = outside[0].center()
-        faults.append(f"{len(outside)} array gates lie outside every closed tap ring, the first at "
+        faults.append(f"{gates_of(len(outside))} outside every closed tap ring, the first at "
                       f"{um(centre.x, centre.y)}")
 
     # check the loops and cuts of each ring
@@ -364,7 +368,7 @@ def check(path, progress=None):
     elif labelled:
         vss = next(iter(labelled))
 
-    # put every ring on the VSS net
+    # check that every ring is on the VSS net
     rings_on_vss = True
     for polygon, hole, ring_name in rings:
         outer = polygon.bbox()
@@ -392,7 +396,7 @@ def check(path, progress=None):
         faults.append(f"no active or reference segment: every one of the {len(array)} array gates is on VSS")
         return Report(faults, None)
 
-    # give every segment a segment or dummy on each side
+    # check that every segment has a segment or dummy on each side
     try:
         lattice = infer_lattice(centres)
     except RingCheckError as error:
@@ -408,5 +412,5 @@ def check(path, progress=None):
                f"neighbours on a {lattice.kind} lattice of {lattice.dx / 1000:g} by {lattice.dy / 1000:g} um, "
                f"widest ring gap {nm(largest['licon1'])} nm of licon1 and {nm(largest['mcon'])} nm of mcon")
     if others:
-        summary += f", {others} gates of other sizes not checked"
+        summary += f", {'1 gate' if others == 1 else f'{others} gates'} of other sizes not checked"
     return Report(faults, summary)

@@ -182,8 +182,30 @@ def test_gates_outside_the_ring_fail(grid_array, tmp_path):
     grid_array.top.insert(kdb.CellInstArray(dummy.cell_index(), kdb.Trans(x, 0)))
     gate = (kdb.Region(dummy.shapes(layer(dummy, "poly"))) & kdb.Region(dummy.shapes(layer(dummy, "diff")))).bbox()
     report = checked(grid_array, tmp_path)
-    expected = f"1 array gates lie outside every closed tap ring, the first at {um(x + gate.center().x, gate.center().y)}"
+    expected = f"1 array gate lies outside every closed tap ring, the first at {um(x + gate.center().x, gate.center().y)}"
     assert expected in report.faults
+
+
+def test_ring_of_another_shape_cannot_be_followed(grid_array, tmp_path):
+    ring = grid_array.ring
+    grid_array.shapes("tap").insert(kdb.Box(ring.left - 400, ring.bottom, ring.left + 10, ring.bottom + 1000))
+    report = checked(grid_array, tmp_path)
+    assert report.faults == [f"the tap ring at {um(ring.left - 400, ring.bottom)} is not a rectangular band, "
+                             "which the check cannot follow"]
+
+
+@pytest.mark.parametrize("place", ["before", "after"])
+def test_gate_of_another_size_is_left_out_before_or_after_the_array(grid_array, tmp_path, place):
+    other = draw_array(("U",), "grid", w=1.0)
+    spare = grid_array.layout.create_cell("spare")
+    spare.copy_tree(other.layout.cell("cs_active"))
+    x = -8000 if place == "before" else grid_array.ring.right + 3000
+    grid_array.top.insert(kdb.CellInstArray(spare.cell_index(), kdb.Trans(x, -5000 if place == "before" else 5000)))
+    report = checked(grid_array, tmp_path)
+    assert report.faults == []
+    assert report.summary.endswith("4 segments and 12 dummies, every segment with its 4 neighbours on a grid lattice "
+                                   "of 2.5 by 1.78 um, widest ring gap 250 nm of licon1 and 205 nm of mcon, "
+                                   "1 gate of other sizes not checked")
 
 
 # the VSS net
@@ -240,7 +262,9 @@ def test_vss_label_off_metal_fails(grid_array, tmp_path):
     ("hex", (".. ..",) + HEX[1:], (0, 2), [((1, 1), "south-east"), ((1, 2), "south-west")]),
     ("grid", GRID[:1] + (".UR ",) + GRID[2:], (1, 3), [((1, 2), "east")]),
     ("grid", GRID[:3] + (". ..",), (3, 1), [((2, 1), "north")]),
-], ids=["hex_east", "hex_below", "grid_east", "grid_above"])
+    ("grid", GRID[:1] + (" UR.",) + GRID[2:], (1, 0), [((1, 1), "west")]),
+    ("grid", GRID[:3] + (".. .",), (3, 2), [((2, 2), "north")]),
+], ids=["hex_east", "hex_below", "grid_east", "grid_above", "grid_west_of_active", "grid_above_active"])
 def test_removed_dummy_next_to_a_segment_fails(tmp_path, lattice, plan, removed, expected):
     full = HEX if lattice == "hex" else GRID
     clean = draw_array(full, lattice)
@@ -426,7 +450,7 @@ def test_command_lists_faults_and_fails(grid_array, tmp_path, capsys):
     assert captured.out.splitlines() == ["ringcheck: no text VSS on any metal's label layer, so no net is VSS",
                                          "ringcheck: dummies cannot be told from segments, because the layout has "
                                          "no one VSS net that every ring is on"]
-    assert captured.err == f"guidearray ringcheck: {path}: 2 ring or dummy faults\n"
+    assert captured.err == f"guidearray ringcheck: {path} fails the ring check with 2 faults\n"
 
 
 @pytest.mark.parametrize("name, message", [("nosuch.gds", "no such GDS file"), ("text.gds", "not a GDS file")])
