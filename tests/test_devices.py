@@ -300,3 +300,28 @@ def test_ring_check_reports_missing_contact(name, cut):
     new = set(contact_gaps(planted)) - set(contact_gaps(top))
     gap = after.x - before.x - SIZE[cut]
     assert new == {f"{cut} gap of {gap} nm after ({before.x}, {before.y})"}
+
+
+# ring sizes from 0.67 um inside, the smallest that every size above fills evenly
+
+SWEEP = [(900, height) for height in range(670, 2000, 5)] + [(width, 700) for width in range(670, 2000, 5)]
+
+
+def test_ring_contacts_fill_every_size_evenly():
+    missed = []
+    for width, height in SWEEP:
+        _, top = drawn_ring(f"{width}x{height}")
+        problems = ring_problems(top) + contact_gaps(top)
+        for cut in CONTACTS:
+            close = own(top, cut).space_check(RULES["licon.space" if cut == "licon1" else "mcon.space"])
+            if not close.is_empty():
+                problems.append(f"{close.count()} {cut} pairs closer than the space rule")
+        if problems:
+            missed.append((width, height, problems[0]))
+    print(f"{len(SWEEP)} ring sizes drawn, {len(missed)} missed")
+    assert missed == []
+
+
+def test_ring_too_small_to_fill_fails(cell):
+    with pytest.raises(LayoutError, match="no even ring of mcon fits a guard ring of 900 by 300 nm"):
+        draw_guard_ring(cell, kdb.Box(0, 0, 900, 300))

@@ -116,7 +116,8 @@ def ring_plan(width, height, size, space, row_end):
 def draw_guard_ring(cell, inner):
     """Draw a closed p+ ring of tap, contacts, li1 and met1 around the box inner.
 
-    Returns the ring's outer box.
+    Every inner box of at least 0.67 um each way fills evenly with contacts, and some smaller ones
+    raise LayoutError. Returns the ring's outer box.
     """
     # draw the tap ring in its implant
     width = TAP_WIDTH
