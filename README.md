@@ -91,7 +91,21 @@ The pins of `cs_array_hex`, from left to right:
 
 The report beside each array gives its drawn area against the placer's extent, the channel's area and the share of the track positions that are used. After a change that moves the netlist or the report, `make accept-layout` copies them from `build/gds/` into `cells/` and `doc/`, where signoff compares them with the ones just built.
 
-`guidearray ringcheck GDS` reads a drawn array and checks that a closed ring of tap with its contacts, li1 and met1 surrounds every segment on the net labelled `VSS`, and that every active and reference segment has a segment or dummy on each side (six for hex, four for the grid patterns). It prints one line per fault and exits non-zero when there is any.
+## Ring check
+
+`guidearray ringcheck GDS` reads the single top cell of a GDS, flattened, and checks the guard ring and the dummy neighbours of the segment array. It prints one line for each fault and exits non-zero when there is any, and on a clean layout it prints one summary line. A missing or garbled file, a file with no cell or with several top cells, a layout with no gate and a lattice that cannot be told are failures with a one-line message.
+
+| Item | Requirement |
+|---|---|
+| array gates | every gate (poly over diff) of the most common drawn size, which every segment and dummy shares |
+| tap ring | a tap shape with a hole around every array gate, rectangular so that its centre line can be followed |
+| `licon1` on the ring | covered by tap and li1, no gap between neighbouring cuts along the centre line above 340 nm (size and space) |
+| `mcon` on the ring | covered by li1 and met1, no gap above 360 nm |
+| li1 and met1 | each a closed loop over the tap, all round the ring |
+| ring net | the one net that carries the text `VSS` on a metal's label layer, reached through the metals and vias |
+| neighbours | a segment or dummy at each lattice place next to every active and reference segment: six on a hex lattice, four on a grid |
+
+A gate whose poly is on the `VSS` net is a dummy, and any other array gate is an active or reference segment. The lattice is inferred from the gate centres. The row step is the smallest y difference between rows, the x step is the smallest x difference within a row, and the lattice is hex when adjacent rows are offset by half the x step. A neighbour must sit within 5 nm of its lattice place. Gates of other sizes, such as those of the switch cell in `unit_slice`, are counted in the summary and not checked.
 
 ## Set-up and use
 
@@ -115,7 +129,7 @@ CI runs `.ci/run`, which installs into a fresh virtual environment, runs `make t
 
 | Folder | Contents |
 |---|---|
-| `guidearray/` | `cli.py`, `mismatch.py`, `sizing.py` and its report, `patterns.py`, `gradient.py`, `proof.py`, `spice.py` (the ngspice jobs of the tool's own studies), `plots.py` |
+| `guidearray/` | `cli.py`, `mismatch.py`, `sizing.py` and its report, `patterns.py`, `gradient.py`, `proof.py`, `ringcheck.py`, `spice.py` (the ngspice jobs of the tool's own studies), `plots.py` |
 | `guidearray/layout/` | `rules.py` (the kit's rule values), one module per device and one per cell |
 | `cells/` | hand-written SPICE subcircuits of the cells |
 | `benches/` | ngspice decks that signoff runs |
