@@ -8,7 +8,7 @@ from pathlib import Path
 import klayout.db as kdb
 import pytest
 
-from guidearray import patterns
+from guidearray import patterns, ringcheck
 from guidearray.arrays import PATTERNS
 from guidearray.cli import main
 from guidearray.layout.build import build, new_layout
@@ -240,3 +240,50 @@ def test_readme_gives_the_pin_order_of_the_committed_report():
     readme = (ROOT / "README.md").read_text()
     block = readme.split("The pins of `cs_array_hex`, from left to right:")[1].split("\n\n")[1]
     assert len(order) == 63 and block.split() == order
+
+
+# ring check of the drawn arrays
+
+def written(tmp_path, layout, name="array.gds"):
+    path = tmp_path / name
+    layout.write(str(path))
+    return path
+
+
+@pytest.mark.parametrize("pattern, neighbours", [("hex", 6), ("circ2", 4)])
+def test_drawn_arrays_pass_the_ring_check(tmp_path, pattern, neighbours):
+    array, layout, _ = drawn(tmp_path, pattern)
+    report = ringcheck.check(written(tmp_path, layout))
+    print(report.summary)
+    assert report.faults == []
+    assert f"every segment with its {neighbours} neighbours" in report.summary
+    assert f"{len(array.slots) - sum(slot['role'] == 'dummy' for slot in array.slots)} segments" in report.summary
+
+
+def test_hex_array_with_one_dummy_removed_fails_the_ring_check(tmp_path):
+    array, layout, top = drawn(tmp_path, "hex")
+    dummy = layout.cell(f"{array.name}_dummy").cell_index()
+    pitch_x = array.placement["pitch_nm"][0]
+    actives = {(slot["x_nm"], slot["y_nm"]) for slot in array.slots if slot["role"] == "active"}
+    beside = next(slot for slot in array.slots if slot["role"] == "dummy"
+                  and (slot["x_nm"] + pitch_x, slot["y_nm"]) in actives)
+    half = layout.cell(f"{array.name}_dummy").bbox().width() // 2
+    instance = next(instance for instance in top.each_inst() if instance.cell_index == dummy
+                    and instance.trans.disp.x + half == beside["x_nm"] and instance.trans.disp.y <= beside["y_nm"]
+                    and beside["y_nm"] - instance.trans.disp.y < 2000)
+    instance.delete()
+    faults = ringcheck.check(written(tmp_path, layout)).faults
+    print("\n".join(faults))
+    # the removed dummy was the west neighbour of one active segment and may border others in the rows beside it
+    assert any("no segment or dummy to the west" in fault for fault in faults)
+    assert all("no segment or dummy" in fault for fault in faults) and len(faults) <= 3
+
+
+def test_hex_array_without_its_ring_tap_fails_the_ring_check(tmp_path):
+    _, layout, top = drawn(tmp_path, "hex")
+    tap = top.shapes(layout.layer(*LAYERS["tap"]))
+    ring = [shape for shape in tap.each() if shape.is_polygon() and shape.polygon.holes()]
+    assert len(ring) == 1
+    tap.erase(ring[0])
+    faults = ringcheck.check(written(tmp_path, layout)).faults
+    assert any("no closed tap ring" in fault for fault in faults)
