@@ -87,3 +87,36 @@ def placement_map(placement, path):
                    f"pitch {pitch_x / 1000:g} by {pitch_y / 1000:g} um")
     axis.legend(loc="upper right", fontsize=7)
     return save(figure, path, dpi=120)
+
+
+def array_plot(array, path):
+    """Map of a drawn unit array: slots by role, drain tracks by layer, channel trunks and unit pins."""
+    figure, axis = plt.subplots(figsize=(8, 11))
+    colours = {"active": "#9ecae1", "reference": "#fdae6b", "dummy": "#d9d9d9"}
+    width, height = array.placement["pitch_source"]["cell_nm"]
+
+    # draw the slots, each centred on its coordinates
+    for slot in array.slots:
+        axis.add_patch(plt.Rectangle(((slot["x_nm"] - width / 2) / 1000, (slot["y_nm"] - height / 2) / 1000),
+                                     width / 1000, height / 1000, color=colours[slot["role"]], linewidth=0))
+
+    # draw the tracks, the trunks and the pins
+    layers = {"met2": ("#3182bd", 0.6), "met4": ("#de2d26", 1.0)}
+    for track in array.tracks:
+        colour, line = layers[track.layer]
+        low = array.bottom if track.exit else array.trunks[track.unit].center().y
+        axis.plot([track.x / 1000] * 2, [low / 1000, track.drain_y / 1000], color=colour, linewidth=line)
+    for box in array.trunks.values():
+        axis.plot([box.left / 1000, box.right / 1000], [box.center().y / 1000] * 2, color="#31a354", linewidth=0.6)
+    for x, name, _ in array.figures["pins"]:
+        axis.text(x / 1000, array.bottom / 1000 - 0.8, name[1:], rotation=90, fontsize=5, ha="center", va="top")
+    for label, colour in (("met2 track", "#3182bd"), ("met4 track", "#de2d26"), ("met3 trunk", "#31a354")):
+        axis.plot([], [], color=colour, label=label)
+    axis.set_aspect("equal")
+    axis.autoscale_view()
+    axis.set_xlabel("x (um)")
+    axis.set_ylabel("y (um)")
+    axis.set_title(f"{array.name}: {len(array.tracks)} drain tracks, {len(array.trunks)} trunks, "
+                   f"unit numbers at the pins")
+    axis.legend(fontsize=7, loc="upper right")
+    return save(figure, path, dpi=150)

@@ -184,7 +184,7 @@ def test_layout_command_writes_the_arrays_beside_their_gds(tmp_path, capsys):
     out = tmp_path / "gds"
     assert main(["layout", "cs_array_hex", "--w", "0.75", "--l", "1.5", "--placements", str(placements),
                  "--out", str(out)]) == 0
-    for name in ("cs_array_hex.gds", "cs_array_hex.spice", "cs_array_hex.md"):
+    for name in ("cs_array_hex.gds", "cs_array_hex.spice", "cs_array_hex.md", "cs_array_hex.png"):
         assert (out / name).stat().st_size > 0
     assert "wrote" in capsys.readouterr().out
 

@@ -1,11 +1,13 @@
 """GDS of the drawn cells"""
 
 import re
+import tempfile
 import tomllib
 from pathlib import Path
 
 import klayout.db as kdb
 
+from .. import plots
 from .cs_array import CsArray
 from .draw import pin
 from .rules import LayoutError
@@ -58,7 +60,10 @@ def array_drawer(pattern):
     def draw(layout, w, l, placements):
         array = CsArray(Path(placements) / f"{pattern}.json", w, l)
         array.draw(layout)
-        return {f"{array.name}.spice": array.spice(COMMAND), f"{array.name}.md": array.report(COMMAND)}
+        with tempfile.TemporaryDirectory() as folder:
+            picture = plots.array_plot(array, Path(folder) / "map.png").read_bytes()
+        return {f"{array.name}.spice": array.spice(COMMAND), f"{array.name}.md": array.report(COMMAND),
+                f"{array.name}.png": picture}
     return draw
 
 

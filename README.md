@@ -89,7 +89,7 @@ The pins of `cs_array_hex`, from left to right:
     U23 U10 U14 U4 U18 U7 U2 U48 U16 U5 U0 U24 U1 U33 U61 U40 U20 U3 U17 U9 U22
     U8 U11 U15 U12 U35 U19 U31 U21 U44 U51 U26 U39 U34 U41 U38 U54 U43 U62 U52 U50 U58
 
-The report beside each array gives its drawn area against the placer's extent, the channel's area and the share of the track positions that are used. After a change that moves the netlist or the report, `make accept-layout` copies them from `build/gds/` into `cells/` and `doc/`, where signoff compares them with the ones just built.
+The report beside each array gives its drawn area against the placer's extent, the channel's area and the share of the track positions that are used, and a map beside it (`build/gds/cs_array_hex.png`) shows the slots by role, every drain track by its layer, the trunks and the pins. After a change that moves the netlist or the report, `make accept-layout` copies them from `build/gds/` into `cells/` and `doc/`, where signoff compares them with the ones just built.
 
 ## Ring check
 
