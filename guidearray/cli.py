@@ -182,6 +182,26 @@ def gradient_command(args):
         print(f"gradient: systematic INL {result['inl_lsb']:.4f} LSB is within {gradient.INL_LIMIT} LSB")
 
 
+def wirecap_command(args):
+    # load the estimate and the array only for this command
+    from . import wirecap
+    from .layout.build import new_layout
+    from .layout.cs_array import CsArray
+
+    try:
+        caps = wirecap.unit_caps(args.netlist, args.nets)
+        hand = None
+        if args.placement:
+            _, w, l = sizing.load(args.sizing)
+            array = CsArray(args.placement, w, l)
+            array.draw(new_layout())
+            hand = wirecap.hand_caps(array, args.nets)
+            wirecap.compare(caps, hand, args.netlist, args.placement)
+    except wirecap.WirecapError as error:
+        raise CommandError(str(error)) from None
+    print(wirecap.report(caps, hand, args.netlist))
+
+
 def prove_command(args):
     # sympy is loaded only for the proofs
     from . import proof
@@ -358,6 +378,19 @@ def parser():
     study.add_argument("--check", action="store_true",
                        help=f"exit non-zero when the per-segment systematic INL is above {gradient.INL_LIMIT} LSB")
     study.set_defaults(run=gradient_command)
+
+    caps = commands.add_parser("wirecap", help="wiring capacitance of the unit nets of an extracted netlist")
+    caps.add_argument("netlist", help="flat extracted netlist, as signoff's netlists/cs_array_hex.spice (required)")
+    caps.add_argument("--nets", default="U",
+                      help="prefix of the unit nets: PREFIX0, PREFIX1, ... and their pieces PREFIX<n>__* "
+                           "(default: %(default)s)")
+    caps.add_argument("--placement",
+                      help="placement file of the extracted array, to print the hand estimate of every net from its "
+                           "drawn tracks and trunks beside the extracted figure (default: none)")
+    caps.add_argument("--sizing", default=DEFAULT_SIZING,
+                      help="sizing that gives the segment's W and L of the array drawn for --placement "
+                           "(default: %(default)s)")
+    caps.set_defaults(run=wirecap_command)
 
     prover = commands.add_parser("prove", help="prove the cancellation claims with sympy")
     prover.add_argument("--placement", help="also check every orbit of this placement file (default: none)")
