@@ -59,6 +59,14 @@ The build writes the report and the netlists to `build/sizing/`, and signoff com
 
 `guidearray prove` proves the cancellation claims of the patterns in exact arithmetic, and `--placement` checks every orbit of a placement file. The layout study compares the patterns and Table 1 of the matching paper.
 
+## Wiring capacitance
+
+`guidearray wirecap NETLIST` sums, for every unit net of an extracted netlist, the capacitors with exactly one end on the net, to the ground and to other nets alike. A unit net is `U<n>` together with its pieces `U<n>__*` of an extraction with resistance, so `U1` never takes in `U12`, and a capacitor between two pieces of one net is not counted. `--nets` gives another prefix. The command prints a table of the nets in fF, then the largest and the smallest as `unit_cap_max_ff` and `unit_cap_min_ff`, with their nets on a comment line. The netlist must be flat, and every capacitor line must hold a name, two nodes and a value with an optional SPICE scale factor (`4.5e-16`, `0.45f`, `450a`).
+
+With `--placement`, the command also draws the array of that placement with the segment of `--sizing` and estimates each net by hand from its drawn met1 jogs, met2 or met4 tracks and met3 trunk. Each rectangle has its area and edge capacitance to the substrate, and each track and trunk couples along its sides to the nearest track or trunk of another unit, with the nominal values of the kit's Magic technology file. The estimate leaves out the layers between a wire and the substrate, so it reads low where a track crosses other trunks, rails or devices. It also gives the substrate the whole edge capacitance even where a close neighbour takes part of it, so it reads high between close tracks, and it leaves out the vias and their pads. The ratio of the extracted figure to the estimate is printed for every net, and its highest and lowest as `unit_cap_ratio_high` and `unit_cap_ratio_low`.
+
+Signoff runs the command as the bench `wirecap` on its extraction of `cs_array_hex`. The figures stand in stretch rows, and two goals hold both ratios between 0.5 and 2.
+
 ## Set-up and use
 
 You need the tools of the machine: `signoff` (the project's sign-off command), ngspice, Magic, Netgen, KLayout, Python 3.11 and the sky130A kit under `$PDK_ROOT`. Everything else is installed into a virtual environment by the Makefile.
