@@ -17,11 +17,11 @@ SCALES = (("meg", 1e6), ("mil", 25.4e-6), ("t", 1e12), ("g", 1e9), ("k", 1e3), (
           ("n", 1e-9), ("p", 1e-12), ("f", 1e-15), ("a", 1e-18))
 NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|mil|[tgkmunpfa])?(f)?", re.IGNORECASE)
 
-# Per-area, per-edge and sidewall values of each metal from the kit's Magic technology file
-# (sky130A.tech, section extract, style ngspice, nominal variants (),(orig),(si), under
-# "Parasitic capacitance values"): defaultareacap in aF/um2, defaultperimeter in aF/um, and
-# defaultsidewall as the value in aF and its offset in um, so that two facing edges of length l
-# at a spacing s couple by value * l / (s + offset).
+# Per-area, per-edge and sidewall values of each metal, from the kit's Magic technology file for
+# sky130A, section extract, style ngspice, nominal variants (),(orig),(si) under "Parasitic
+# capacitance values": defaultareacap in aF/um2, defaultperimeter in aF/um, and defaultsidewall
+# as a value in aF with an offset in um, so that two facing edges of length l at a spacing s
+# couple by value * l / (s + offset).
 METALS = {
     "met1": {"area": 25.78, "perimeter": 40.57, "sidewall": 44.0, "offset": 0.25},
     "met2": {"area": 17.5, "perimeter": 37.76, "sidewall": 50.0, "offset": 0.3},
