@@ -137,11 +137,11 @@ CI runs `.ci/run`, which installs into a fresh virtual environment, runs `make t
 
 | Folder | Contents |
 |---|---|
-| `guidearray/` | `cli.py`, `mismatch.py`, `sizing.py` and its report, `patterns.py`, `gradient.py`, `proof.py`, `ringcheck.py`, `spice.py` (the ngspice jobs of the tool's own studies), `plots.py` |
-| `guidearray/layout/` | `rules.py` (the kit's rule values), one module per device and one per cell |
-| `cells/` | hand-written SPICE subcircuits of the cells |
+| `guidearray/` | `cli.py`, `mismatch.py`, `sizing.py` and its report, `patterns.py`, `gradient.py`, `proof.py`, `ringcheck.py`, `wirecap.py`, `segments.py` (the segments of an extracted array), `spice.py` (the ngspice jobs of the tool's own studies), `plots.py` |
+| `guidearray/layout/` | `rules.py` (the kit's rule values), one module per device and one per cell, `cs_array.py` (the unit array, its netlist and its report) |
+| `cells/` | SPICE subcircuits of the cells, hand-written except the segment netlists and the array netlists, which say on their first lines which command wrote them |
 | `benches/` | ngspice decks that signoff runs |
 | `signoff/` | `dac6.toml`, the locked `dac6.limits.toml` and `pending` |
 | `spec/` | the locked stress gradient |
-| `doc/` | the sizing report, the layout study, the `unit_slice` results and the design review table |
-| `tests/` | tests, with `cases/`, `fixtures/` and `faults/` |
+| `doc/` | the sizing report, the reports of the two arrays, the layout study, the `unit_slice` results and the design review table |
+| `tests/` | tests, with `cases/`, `fixtures/` and `faults/` (the planted faults `centroid_swap`, `rotation_drop`, `unit_l_cut` and `guard_ring_removed`) |
