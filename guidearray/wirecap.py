@@ -3,9 +3,7 @@
 import re
 from pathlib import Path
 
-from .layout.cs_array import (MET2_TRACK, MET4_TRACK, STACK_PAD_MET3, TRUNK, VIA2_PAD_MET2, VIA3_PAD_MET4,
-                              VIA_PAD_MET1, VIA_PAD_MET2)
-from .layout.vias import MET1_TRACK
+from .layout.cs_array import MET2_TRACK, MET4_TRACK, TRUNK
 
 
 class WirecapError(Exception):
@@ -185,25 +183,13 @@ def hand_caps(array, prefix="U"):
     width = {"met2": MET2_TRACK, "met4": MET4_TRACK}
 
     # the rectangles of every track as drawn, in nm
-    spans = []
-    for track in array.tracks:
-        trunk_y = array.trunks[track.unit].center().y
-        if track.layer == "met2":
-            top, low = track.drain_y + VIA_PAD_MET2[1] // 2, trunk_y - VIA2_PAD_MET2[1] // 2
-        else:
-            top, low = track.drain_y + STACK_PAD_MET3 // 2, trunk_y - VIA3_PAD_MET4 // 2
-        if track.exit:
-            low = array.bottom
-        spans.append((track, low, top))
+    spans = [(track, track.wire.bottom, track.wire.top) for track in array.tracks]
 
     caps = {f"{prefix}{unit}": 0.0 for unit in array.trunks}
 
     # jogs from the drains to the tracks
-    reach = VIA_PAD_MET1[1] // 2
     for track in array.tracks:
-        left = min(track.drain_x - MET1_TRACK // 2, track.x - reach)
-        right = max(track.drain_x + MET1_TRACK // 2, track.x + reach)
-        caps[f"{prefix}{track.unit}"] += to_substrate("met1", (right - left) * nm, MET1_TRACK * nm)
+        caps[f"{prefix}{track.unit}"] += to_substrate("met1", track.jog.width() * nm, track.jog.height() * nm)
 
     # tracks, with their neighbours on the same metal
     for track, low, top in spans:

@@ -69,6 +69,8 @@ class Track:
     x: int = 0
     column: int = 0
     exit: bool = False
+    jog: kdb.Box = None
+    wire: kdb.Box = None
 
 
 def cut(cell, name, x, y):
@@ -249,8 +251,9 @@ class CsArray:
         # lead each drain along met1 to its track and up the via stack
         for track in tracks:
             reach = VIA_PAD_MET1[1] // 2
-            rect(top, "met1", min(track.drain_x - MET1_TRACK // 2, track.x - reach), track.drain_y - MET1_TRACK // 2,
-                 max(track.drain_x + MET1_TRACK // 2, track.x + reach), track.drain_y + MET1_TRACK // 2)
+            track.jog = rect(top, "met1", min(track.drain_x - MET1_TRACK // 2, track.x - reach),
+                             track.drain_y - MET1_TRACK // 2, max(track.drain_x + MET1_TRACK // 2, track.x + reach),
+                             track.drain_y + MET1_TRACK // 2)
             cut(top, "via", track.x, track.drain_y)
             if track.layer == "met2":
                 centred(top, "met2", track.x, track.drain_y, *VIA_PAD_MET2)
@@ -330,14 +333,14 @@ class CsArray:
             y = trunk_y[track.unit]
             if track.layer == "met2":
                 low = bottom if track.exit else y - VIA2_PAD_MET2[1] // 2
-                rect(top, "met2", track.x - MET2_TRACK // 2, low, track.x + MET2_TRACK // 2,
-                     track.drain_y + VIA_PAD_MET2[1] // 2)
+                track.wire = rect(top, "met2", track.x - MET2_TRACK // 2, low, track.x + MET2_TRACK // 2,
+                                  track.drain_y + VIA_PAD_MET2[1] // 2)
                 centred(top, "met2", track.x, y, *VIA2_PAD_MET2)
                 cut(top, "via2", track.x, y)
             else:
                 low = bottom if track.exit else y - VIA3_PAD_MET4 // 2
-                rect(top, "met4", track.x - MET4_TRACK // 2, low, track.x + MET4_TRACK // 2,
-                     track.drain_y + STACK_PAD_MET3 // 2)
+                track.wire = rect(top, "met4", track.x - MET4_TRACK // 2, low, track.x + MET4_TRACK // 2,
+                                  track.drain_y + STACK_PAD_MET3 // 2)
                 cut(top, "via3", track.x, y)
         trunk_reach = R["via2.size"] // 2 + R["met3.enclose_via3_end"] + 2 * GRID
         self.trunks = {}
