@@ -41,7 +41,7 @@ The plan of dac6 was reviewed before any design work (R1 to R9), and again once 
      - Magic lists source and drain in no fixed order, and the cascode source is on the unit net too, so a segment found by its drain net could be missed or the cascode gate could be moved instead.
      - medium
      - A segment is a device with its gate on the bias net, one diffusion on a unit net and the other on ``VSS``, in either order. The bench fails unless it finds exactly the pattern's segment count for every unit and for the reference.
-     - ``guidearray/segments.py`` finds the segments this way, and its tests in ``tests/test_segments.py`` include source and drain exchanged, a cascode on a unit net, and a unit with one segment too few or too many. On the extracted ``cs_array_hex`` it finds 3 segments in each of the 63 units and in the reference. The test that offsets one unit of an extracted netlist comes with the gradient bench (not built yet).
+     - ``guidearray/segments.py`` finds the segments this way, and its tests in ``tests/test_segments.py`` include source and drain exchanged, a cascode on a unit net, and a unit with one segment too few or too many. A test extracts a 7-unit hex array flat with Magic and finds three segments in every unit and in the reference, and on signoff's extraction of ``cs_array_hex`` (``signoff extract``, run once outside CI on commit e2d18ac) it finds three in each of the 63 units and in the reference. The test that offsets one unit of an extracted netlist comes with the gradient bench (not built yet).
    * - R7
      - In the hex array about 17 segments share one column near the centre, each with its own drain track, so the tracks set a pitch of about 5.5 um and the core comes to about 15,700 um2 rather than 9,000 um2.
      - medium
