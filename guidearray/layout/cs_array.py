@@ -11,7 +11,7 @@ from .. import patterns
 from .draw import pin, rect
 from .rules import GRID, LayoutError, RULES as R, on_grid
 from .segment import draw_segment, pitch as segment_pitch
-from .tap import TAP_WIDTH, draw_guard_ring, draw_tap_strip
+from .tap import TAP_WIDTH, draw_guard_ring
 from .vias import MET1_TRACK, via_stack
 
 # Cells keep 0.3 um from the ring's tap, as in the unit slice.
@@ -27,6 +27,10 @@ TRUNK = 340
 # joined to the ring's, where the row gap leaves 0.3 um from that implant to the cells. It keeps every diffusion within a few um of a tap, where LU.2 asks for
 # 15 um and the middle of the array is 40 um from the ring.
 RIB_INSET = 300
+
+# The strips carry a contact every 2 um rather than a full row, which keeps the extracted VSS net to a few
+# thousand resistors; a full row gave 65,000 on the hex array.
+RIB_STEP = 2000
 RIB_ROOM = TAP_WIDTH + 2 * R["implant.enclose_diff"] + 2 * 300
 
 # The IREF strap runs 0.6 um left of the leftmost cell or track, inside the ring.
@@ -290,9 +294,16 @@ class CsArray:
                 continue
             middle = on_grid((below + height + above) // 2)
             bottom = middle - TAP_WIDTH // 2
-            draw_tap_strip(top, inner.left + RIB_INSET, bottom, inner.right - RIB_INSET, bottom + TAP_WIDTH, "p")
+            left, right = inner.left + RIB_INSET, inner.right - RIB_INSET
+            rect(top, "tap", left, bottom, right, bottom + TAP_WIDTH)
             grow = R["implant.enclose_diff"]
             rect(top, "psdm", inner.left, bottom - grow, inner.right, bottom + TAP_WIDTH + grow)
+            end = R["licon.tap_enclose_end"]
+            rect(top, "li1", left + end - R["li1.enclose_end"], middle - R["li1.width"] // 2,
+                 right - end + R["li1.enclose_end"], middle + R["li1.width"] // 2)
+            for x in range(left + end + RIB_STEP // 2, right - end - RIB_STEP // 2 + 1, RIB_STEP):
+                for name, size in (("licon1", R["licon.size"]), ("mcon", R["mcon.size"])):
+                    rect(top, name, x - size // 2, middle - size // 2, x + size // 2, middle + size // 2)
             rect(top, "met1", ring_line, middle - MET1_TRACK // 2, inner.right + TAP_WIDTH // 2,
                  middle + MET1_TRACK // 2)
 
