@@ -12,7 +12,7 @@ from .draw import pin, rect
 from .rules import GRID, LayoutError, RULES as R, on_grid
 from .segment import draw_segment, pitch as segment_pitch
 from .tap import TAP_WIDTH, draw_guard_ring
-from .vias import MET1_TRACK, via_stack
+from .vias import MET1_TRACK
 
 # Cells keep 0.3 um from the ring's tap, as in the unit slice.
 RING_GAP = 300
@@ -23,15 +23,15 @@ MET2_TRACK = 200
 MET4_TRACK = 400
 TRUNK = 340
 
-# A p+ tap strip runs between every two rows, 0.3 um short of the ring's tap and with its implant
-# joined to the ring's, where the row gap leaves 0.3 um from that implant to the cells. It keeps every diffusion within a few um of a tap, where LU.2 asks for
-# 15 um and the middle of the array is 40 um from the ring.
+# A p+ tap strip runs between every two rows, 0.3 um short of the ring's tap and with its implant joined
+# to the ring's, where the row gap leaves 0.3 um from that implant to the cells. It keeps every diffusion
+# within a few um of a tap, where LU.2 asks for 15 um and the middle of the array is 40 um from the ring.
 RIB_INSET = 300
-
-# The strips carry a contact every 2 um rather than a full row, which keeps the extracted VSS net to a few
-# thousand resistors; a full row gave 65,000 on the hex array.
-RIB_STEP = 2000
 RIB_ROOM = TAP_WIDTH + 2 * R["implant.enclose_diff"] + 2 * 300
+
+# The strips carry a contact every 2 um rather than a full row, which keeps the extracted VSS net to about
+# 20,000 resistors on the hex array, where a full row gave 65,000.
+RIB_STEP = 2000
 
 # The IREF strap runs 0.6 um left of the leftmost cell or track, inside the ring.
 STRAP_WIDTH = 300
@@ -229,8 +229,8 @@ class CsArray:
 
     # layout
 
-    def draw(self, layout, l_of_slot=None):
-        """Draw the array with its rings and channel as a new top cell, returning the cell and its figures."""
+    def draw(self, layout):
+        """Draw the array with its rings and channel as a new top cell, and return the cell."""
         top = layout.create_cell(self.name)
         kinds = {role: draw_segment(layout, f"{self.name}_{role}", self.w, self.l, role, drain_metal="met1")
                  for role in ("active", "reference", "dummy")}
@@ -293,11 +293,11 @@ class CsArray:
             if above - below - height < RIB_ROOM:
                 continue
             middle = on_grid((below + height + above) // 2)
-            bottom = middle - TAP_WIDTH // 2
+            low = middle - TAP_WIDTH // 2
             left, right = inner.left + RIB_INSET, inner.right - RIB_INSET
-            rect(top, "tap", left, bottom, right, bottom + TAP_WIDTH)
+            rect(top, "tap", left, low, right, low + TAP_WIDTH)
             grow = R["implant.enclose_diff"]
-            rect(top, "psdm", inner.left, bottom - grow, inner.right, bottom + TAP_WIDTH + grow)
+            rect(top, "psdm", inner.left, low - grow, inner.right, low + TAP_WIDTH + grow)
             end = R["licon.tap_enclose_end"]
             rect(top, "li1", left + end - R["li1.enclose_end"], middle - R["li1.width"] // 2,
                  right - end + R["li1.enclose_end"], middle + R["li1.width"] // 2)
@@ -323,7 +323,7 @@ class CsArray:
 
         # stack the trunks of the channel under the ring, one per unit
         channel_top = outer.bottom - R["implant.enclose_diff"] - CHANNEL_MARGIN
-        trunk_y = {unit: channel_top - TRUNK // 2 - index * R["met3.pitch"] for index, unit in enumerate(range(self.units))}
+        trunk_y = {unit: channel_top - TRUNK // 2 - unit * R["met3.pitch"] for unit in range(self.units)}
         bottom = trunk_y[self.units - 1] - TRUNK // 2 - CHANNEL_MARGIN - PIN_LENGTH
 
         # pick each unit's exit track, so that the pins spread evenly across the array
