@@ -1,22 +1,14 @@
 """Segments of an extracted array"""
 
-import json
-import os
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
 
-from guidearray import patterns
-from guidearray.layout.build import new_layout
-from guidearray.layout.cs_array import CsArray
-from guidearray.layout.segment import pitch as segment_pitch
 from guidearray.segments import SegmentError, find
+from small_array import extracted, small_placement
 
 CASES = Path(__file__).resolve().parent / "cases"
 TWO_UNITS = CASES / "segments_two_units.spice"
-MAGICRC = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc"
 
 
 def test_segments_are_found_in_either_diffusion_order():
@@ -69,24 +61,6 @@ def test_missing_and_garbled_netlists_fail(tmp_path):
 
 
 def test_segments_of_a_small_array_extracted_by_magic(tmp_path):
-    # draw a 7-unit hex array and extract it flat with Magic, as signoff does
-    placement = patterns.place("hex", 7, 1, cell_nm=segment_pitch(750, 1500))
-    path = tmp_path / "hex.json"
-    path.write_text(json.dumps(placement))
-    layout = new_layout()
-    array = CsArray(path, 0.75, 1.5)
-    array.draw(layout)
-    layout.write(str(tmp_path / f"{array.name}.gds"))
-    script = tmp_path / "extract.tcl"
-    script.write_text(f"gds read {array.name}.gds\nload {array.name}\nselect top cell\nflatten flat\nload flat\n"
-                      f"extract all\next2spice\nquit -noprompt\n")
-    assert shutil.which("magic"), "magic is not on PATH"
-    print(f"extracting {array.name} flat with Magic")
-    done = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(MAGICRC), str(script)], cwd=tmp_path,
-                          capture_output=True, text=True, timeout=300, stdin=subprocess.DEVNULL)
-    netlist = tmp_path / "flat.spice"
-    assert done.returncode == 0 and netlist.is_file(), done.stdout[-2000:] + done.stderr[-2000:]
-
-    # every unit and the reference hold three segments
+    _, netlist = extracted(tmp_path, small_placement(tmp_path), flat=True)
     found = find(netlist, 7, 3)
     assert all(len(names) == 3 for names in found.values()) and len(found) == 8

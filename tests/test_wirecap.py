@@ -1,26 +1,20 @@
 """Wiring capacitance of the unit nets"""
 
-import json
 import os
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
 
-from guidearray import patterns, wirecap
+from guidearray import wirecap
 from guidearray.cli import main
-from guidearray.layout.build import new_layout
-from guidearray.layout.cs_array import CsArray
-from guidearray.layout.segment import pitch as segment_pitch
+from small_array import extracted, small_placement
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 SHORT_SIZING = ROOT / "tests" / "fixtures" / "sizing_short.json"
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 TECH = PDK_ROOT / "sky130A" / "libs.tech" / "magic" / "sky130A.tech"
-MAGICRC = PDK_ROOT / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc"
 FIGURE = re.compile(r"^(\w+) = (\S+)$", re.MULTILINE)
 
 # Magic and the hand estimate agree within 10 % on the small array (extracted over hand from 0.90
@@ -171,36 +165,15 @@ def test_the_ratio_extremes_in_either_order():
         assert f"extracted over hand is highest on {high}, lowest on {low}" in text
 
 
-def small_array(folder, units=7):
-    placement = patterns.place("hex", units, 1, cell_nm=segment_pitch(750, 1500))
-    path = Path(folder) / "hex.json"
-    path.write_text(json.dumps(placement))
-    return path
-
-
 def test_a_netlist_of_other_nets_than_the_placement_fails(tmp_path, capsys):
-    placement = small_array(tmp_path)
+    placement = small_placement(tmp_path)
     fails_in_one_line(capsys, ["wirecap", str(CASES / "wirecap_sum.spice"), "--placement", str(placement),
                                "--sizing", str(SHORT_SIZING)], "hold different unit nets")
 
 
 def test_extracted_and_hand_figures_agree_on_a_small_array(tmp_path, capsys):
-    # draw a 7-unit array and extract it with Magic
-    placement = small_array(tmp_path)
-    layout = new_layout()
-    array = CsArray(placement, 0.75, 1.5)
-    array.draw(layout)
-    layout.write(str(tmp_path / f"{array.name}.gds"))
-    script = tmp_path / "extract.tcl"
-    script.write_text(f"gds read {array.name}.gds\nload {array.name}\nextract all\next2spice cthresh 0\n"
-                      f"ext2spice\nquit -noprompt\n")
-    assert shutil.which("magic"), "magic is not on PATH"
-    assert MAGICRC.is_file(), f"{MAGICRC}: no such file"
-    print(f"extracting {array.name} of {len(array.tracks)} tracks with Magic")
-    done = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(MAGICRC), str(script)], cwd=tmp_path,
-                          capture_output=True, text=True, timeout=300, stdin=subprocess.DEVNULL)
-    netlist = tmp_path / f"{array.name}.spice"
-    assert done.returncode == 0 and netlist.is_file(), done.stdout[-2000:] + done.stderr[-2000:]
+    placement = small_placement(tmp_path)
+    _, netlist = extracted(tmp_path, placement)
 
     # compare the two figures of the command
     status, out, err = run(capsys, ["wirecap", str(netlist), "--placement", str(placement),
@@ -208,7 +181,7 @@ def test_extracted_and_hand_figures_agree_on_a_small_array(tmp_path, capsys):
     print(out)
     assert status == 0, err
     found = figures(out)
-    for extracted, hand in (("unit_cap_max_ff", "unit_cap_max_hand_ff"), ("unit_cap_min_ff", "unit_cap_min_hand_ff")):
-        ratio = found[extracted] / found[hand]
-        print(f"{extracted} {found[extracted]:.3f} fF, hand {found[hand]:.3f} fF, ratio {ratio:.3f}")
+    for figure, hand in (("unit_cap_max_ff", "unit_cap_max_hand_ff"), ("unit_cap_min_ff", "unit_cap_min_hand_ff")):
+        ratio = found[figure] / found[hand]
+        print(f"{figure} {found[figure]:.3f} fF, hand {found[hand]:.3f} fF, ratio {ratio:.3f}")
         assert RATIO_BAND[0] <= ratio <= RATIO_BAND[1]
