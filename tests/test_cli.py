@@ -11,6 +11,7 @@ import pytest
 from guidearray import cli, fields, mismatch, patterns, plots, sizing, sizing_report
 from guidearray.cli import main
 from guidearray.layout.segment import pitch as segment_pitch
+from command_line import run
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -35,13 +36,6 @@ def bad_argument_cases():
         cases.append(pytest.param(command.strip(), message.strip(), id=f"line{number}-{words[0]}-{words[1][2:]}"))
     return cases
 
-
-def run(argv):
-    """Run the command line in this process and return its exit status."""
-    try:
-        return main(argv)
-    except SystemExit as stop:
-        return stop.code
 
 
 def files_under(folder):

@@ -4,7 +4,7 @@ import klayout.db as kdb
 import pytest
 
 from guidearray import ringcheck
-from guidearray.cli import main
+from command_line import run
 from guidearray.layout.build import build
 from guidearray.layout.draw import layer
 from guidearray.layout.rules import RULES
@@ -15,12 +15,6 @@ from tests.cases.ring_arrays import GRID, HEX, draw_array
 SIZE = {"licon1": RULES["licon.size"], "mcon": RULES["mcon.size"]}
 LIMIT = {"licon1": RULES["licon.size"] + RULES["licon.space"], "mcon": RULES["mcon.size"] + RULES["mcon.space"]}
 
-
-def run(argv):
-    try:
-        return main(argv)
-    except SystemExit as stop:
-        return stop.code
 
 
 def ring_name(array):
