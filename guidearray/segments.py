@@ -4,7 +4,7 @@ import re
 from pathlib import Path
 
 DEVICE = re.compile(r"^[XM]\S*$", re.IGNORECASE)
-UNIT = re.compile(r"^U(\d+)$")
+UNIT = re.compile(r"^U(\d+)$", re.IGNORECASE)
 
 
 class SegmentError(Exception):
@@ -12,8 +12,11 @@ class SegmentError(Exception):
 
 
 def net_of(node):
-    """The net of a node; with resistance extracted, the pieces of net N are named N__something."""
-    return node.split("__", 1)[0]
+    """The net of a node in upper case; with resistance extracted, the pieces of net N are named N__something.
+
+    SPICE names are case-blind, and Magic writes a net that is not a port in lower case.
+    """
+    return node.split("__", 1)[0].upper()
 
 
 def logical_lines(text):
@@ -44,8 +47,8 @@ def devices(text, path):
         yield number, words[0], nodes[0], nodes[1], nodes[2], nodes[4]
 
 
-def find(path, units, segments, bias="IREF", ground="VSS"):
-    """Find the segments of every unit and of the reference in an extracted array.
+def find(path, units, segments, bias="IREF", ground="VSS", others=False):
+    """Find the segments of every unit and of the reference in an extracted array or core.
 
     A segment has its gate on the bias net, one diffusion on a unit's net and
     the other on ground, in either order, because the extractor lists source
@@ -53,6 +56,11 @@ def find(path, units, segments, bias="IREF", ground="VSS"):
     one diffusion on the bias net. Returns {unit: [device names]} with the
     reference under "reference", and fails unless each holds exactly the
     given number of segments.
+
+    In the array alone any other device with its gate on the bias net is an
+    error. In the core the bias block's copy segments and decoupling devices
+    also have their gates there; with others=True they are passed over and
+    listed under "other".
     """
     path = Path(path)
     if not path.is_file():
@@ -61,24 +69,31 @@ def find(path, units, segments, bias="IREF", ground="VSS"):
         text = path.read_text()
     except UnicodeDecodeError:
         raise SegmentError(f"{path}: not a text netlist") from None
+    bias, ground = bias.upper(), ground.upper()
 
     found = {unit: [] for unit in range(units)}
     found["reference"] = []
+    passed = []
     for number, name, drain, gate, source, _ in devices(text, path):
         if net_of(gate) != bias:
             continue
         ends = {net_of(drain), net_of(source)}
-        if ground not in ends:
-            continue
-        other = (ends - {ground}).pop() if len(ends) == 2 else ground
+        other = (ends - {ground}).pop() if len(ends) == 2 and ground in ends else None
         if other == bias:
             found["reference"].append(name)
             continue
-        match = UNIT.match(other)
-        if not match or int(match.group(1)) >= units:
-            raise SegmentError(f"{path}:{number}: device {name} has its gate on {bias} and a diffusion on {other}, "
-                               f"which is neither a unit net U0 to U{units - 1} nor {bias}")
-        found[int(match.group(1))].append(name)
+        match = UNIT.match(other) if other else None
+        if match and int(match.group(1)) < units:
+            found[int(match.group(1))].append(name)
+            continue
+        if others:
+            passed.append(name)
+            continue
+        if other is None:
+            raise SegmentError(f"{path}:{number}: device {name} has its gate on {bias} and its diffusions on "
+                               f"{net_of(drain)} and {net_of(source)}, where a segment has one of them on {ground}")
+        raise SegmentError(f"{path}:{number}: device {name} has its gate on {bias} and a diffusion on {other}, "
+                           f"which is neither a unit net U0 to U{units - 1} nor {bias}")
 
     # every unit and the reference must hold exactly the pattern's segments
     wrong = [(key, len(names)) for key, names in found.items() if len(names) != segments]
@@ -87,4 +102,6 @@ def find(path, units, segments, bias="IREF", ground="VSS"):
                            for key, count in wrong[:4])
         more = f" and {len(wrong) - 4} more" if len(wrong) > 4 else ""
         raise SegmentError(f"{path}: expected {segments} segments in every unit and the reference, but {listed}{more}")
+    if others:
+        found["other"] = passed
     return found

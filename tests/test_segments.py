@@ -64,3 +64,32 @@ def test_segments_of_a_small_array_extracted_by_magic(tmp_path):
     _, netlist = extracted(tmp_path, small_placement(tmp_path), flat=True)
     found = find(netlist, 7, 3)
     assert all(len(names) == 3 for names in found.values()) and len(found) == 8
+
+
+CORE_FORM = CASES / "gradient_two_units.spice"
+
+
+def test_unit_nets_in_lower_case_are_found():
+    found = find(CORE_FORM, 2, 3, others=True)
+    assert found[0] == ["X0", "X1", "X2"] and found[1] == ["X3", "X4", "X5"]
+
+
+def test_other_devices_on_the_bias_net_are_passed_over_in_the_core():
+    found = find(CORE_FORM, 2, 3, others=True)
+    assert found["other"] == ["X10", "X11"]
+    assert found["reference"] == ["X6", "X7", "X8"]
+
+
+@pytest.mark.parametrize("device, message", [
+    ("X10", "diffusions on VSS and VSS"),
+    ("X11", "a diffusion on XBIAS_PB"),
+])
+def test_other_devices_on_the_bias_net_fail_in_the_array(tmp_path, device, message):
+    text = CORE_FORM.read_text()
+    keep = "X10 VSS IREF VSS VSS" if device == "X10" else "X11 xbias_pb IREF VSS VSS"
+    lines = [line for line in text.splitlines() if not (line.startswith("X10 ") or line.startswith("X11 "))
+             or line.startswith(keep)]
+    path = tmp_path / "case.spice"
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(SegmentError, match=message):
+        find(path, 2, 3)
