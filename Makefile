@@ -7,10 +7,11 @@ FIT = build/mismatch/nfet_01v8_runs40_seed7.json
 SIZING = build/sizing/dac6.json
 PATTERNS = simple centroid circ2 hex
 PLACEMENTS = $(PATTERNS:%=build/placement/%.json)
+DRIVES = build/benches/static_drives.spice
 
-.PHONY: all mismatch sizing placements study layout test signoff accept-sizing accept-layout clean
+.PHONY: all mismatch sizing placements study layout benches test signoff accept-sizing accept-layout accept-benches clean
 
-all: layout placements
+all: layout placements benches
 
 # virtual environment with the package and its test tools
 $(BIN)/guidearray: pyproject.toml
@@ -49,6 +50,12 @@ study: $(PLACEMENTS)
 layout: $(SIZING) $(PLACEMENTS)
 	$(BIN)/guidearray layout
 
+# behavioural drives of the static and gradient benches, in the order of the hex placement's sequence
+$(DRIVES): build/placement/hex.json guidearray/drives.py
+	$(BIN)/guidearray drives --placement build/placement/hex.json --out $@
+
+benches: $(DRIVES)
+
 # take a new sizing into the committed report and segment netlists
 accept-sizing: $(SIZING)
 	cp build/sizing/sizing.md doc/sizing.md
@@ -59,10 +66,14 @@ accept-layout: layout
 	cp build/gds/cs_array_hex.spice build/gds/cs_array_circ2.spice build/gds/sw_row.spice build/gds/dac6_core.spice cells/
 	cp build/gds/cs_array_hex.md build/gds/cs_array_circ2.md build/gds/dac6_core.md doc/
 
+# take new drives into the committed copy
+accept-benches: $(DRIVES)
+	cp $(DRIVES) benches/static_drives.spice
+
 test: $(BIN)/guidearray
 	$(BIN)/python -m pytest -v tests
 
-signoff: layout study
+signoff: layout study benches
 	PATH="$(abspath $(BIN)):$$PATH" signoff run signoff/dac6.toml
 
 clean:

@@ -182,6 +182,16 @@ def gradient_command(args):
         print(f"gradient: systematic INL {result['inl_lsb']:.4f} LSB is within {gradient.INL_LIMIT} LSB")
 
 
+def drives_command(args):
+    from . import drives
+
+    out = Path(args.out)
+    need_file(out, "--out")
+    text = drives.static_drives(args.placement)
+    for path in write_files({out: text}):
+        print(f"drives: wrote {path}")
+
+
 def wirecap_command(args):
     # load the estimate and the array only for this command
     from . import wirecap
@@ -215,6 +225,37 @@ def margins_command(args):
         print(margins.report(path))
     except margins.MarginError as error:
         raise CommandError(str(error)) from None
+
+
+def linearity_command(args):
+    from . import linearity
+
+    folder = os.environ.get("SIGNOFF_DIR")
+    if (args.curve is None or args.log is None) and not folder:
+        raise CommandError("give the transfer curve and the bench log, or run under signoff with SIGNOFF_DIR set")
+    curve = Path(args.curve) if args.curve else Path(folder) / "static.dat"
+    log = Path(args.log) if args.log else Path(folder) / "run.log"
+    try:
+        inl_limit, dnl_limit = linearity.read_limits(log)
+        print(linearity.report(linearity.figures(linearity.read_curve(curve), inl_limit, dnl_limit)))
+    except linearity.LinearityError as error:
+        raise CommandError(str(error)) from None
+
+
+def gradientsim_command(args):
+    from . import gradient_bench, linearity
+
+    folder = args.folder or os.environ.get("SIGNOFF_DIR")
+    header = args.header or os.environ.get("SIGNOFF_HEADER")
+    if not folder or not header:
+        raise CommandError("give --folder and --header, or run under signoff with SIGNOFF_DIR and SIGNOFF_HEADER set")
+    need_folder(folder, "--folder")
+    Path(folder).mkdir(parents=True, exist_ok=True)
+    try:
+        figures = gradient_bench.run(args.netlist, args.placement, args.coeffs, folder, header, args.bench)
+    except (gradient_bench.BenchError, linearity.LinearityError, SpiceError) as error:
+        raise CommandError(str(error)) from None
+    print(linearity.report(figures))
 
 
 def prove_command(args):
@@ -420,6 +461,13 @@ def parser():
                        help=f"exit non-zero when the per-segment systematic INL is above {gradient.INL_LIMIT} LSB")
     study.set_defaults(run=gradient_command)
 
+    drive = commands.add_parser("drives", help="write the behavioural unit drives of the static benches")
+    drive.add_argument("--placement", default="build/placement/hex.json",
+                       help="placement file whose sequence gives each unit's rank (default: %(default)s)")
+    drive.add_argument("--out", default="build/benches/static_drives.spice",
+                       help="SPICE file of the subcircuit static_drives (default: %(default)s)")
+    drive.set_defaults(run=drives_command)
+
     caps = commands.add_parser("wirecap", help="wiring capacitance of the unit nets of an extracted netlist")
     caps.add_argument("netlist", help="flat extracted netlist, as signoff's netlists/cs_array_hex.spice (required)")
     caps.add_argument("--nets", default="U",
@@ -438,6 +486,28 @@ def parser():
                       help="log of one run of benches/bias.sp (default: run.log in the folder that signoff gives "
                            "as SIGNOFF_DIR)")
     bias.set_defaults(run=margins_command)
+
+    static = commands.add_parser("linearity", help="INL, DNL and full scale from the transfer curve of the static bench")
+    static.add_argument("curve", nargs="?",
+                        help="transfer curve that benches/static.sp writes, the code with V(OUTP) - V(OUTN) and the "
+                             "currents of LOADP and LOADN (default: static.dat in the folder that signoff gives as "
+                             "SIGNOFF_DIR)")
+    static.add_argument("--log",
+                        help="log of the same run, which holds the corner's inl_limit_lsb and dnl_limit_lsb "
+                             "(default: run.log in the folder that signoff gives as SIGNOFF_DIR)")
+    static.set_defaults(run=linearity_command)
+
+    resim = commands.add_parser("gradientsim", help="re-simulate the gradient on the extracted core's static sweep")
+    resim.add_argument("netlist", help="flat extracted netlist of the core, as signoff's $SIGNOFF_NETLIST (required)")
+    resim.add_argument("--placement", default="build/placement/hex.json",
+                       help="placement file that the core's array was drawn from (default: %(default)s)")
+    resim.add_argument("--coeffs", default="spec/gradient_stress.json",
+                       help="gradient file of threshold terms in V (default: %(default)s)")
+    resim.add_argument("--bench", default="benches/static.sp",
+                       help="static bench deck that is swept on the shifted netlist (default: %(default)s)")
+    resim.add_argument("--header", help="models and corner parameters to include (default: $SIGNOFF_HEADER)")
+    resim.add_argument("--folder", help="run folder of the sweep (default: $SIGNOFF_DIR)")
+    resim.set_defaults(run=gradientsim_command)
 
     prover = commands.add_parser("prove", help="prove the cancellation claims with sympy")
     prover.add_argument("--placement", help="also check every orbit of this placement file (default: none)")
