@@ -1,4 +1,4 @@
-* static: all 64 codes of dac6_core in one transient of a smooth code staircase
+* static: all 64 codes of dac6_core in one DC sweep of the code source
 * The drives are the behavioural sources of build/benches/static_drives.spice, typed out by guidearray drives
 * from the placement's sequence. guidearray linearity reads static.dat and prints the figures.
 
@@ -7,9 +7,7 @@ VSS VSS 0 0
 IREF VDD IREF 10u
 VLP VDD LOADP 0
 VLN VDD LOADN 0
-* The code is flat at every integer, one per microsecond, and each drive switches half a microsecond before
-* the code is read, far longer than the slowest time constant of the core (about 25 ns on IREF).
-BCODE CODE 0 V = time / 1u - sin(6.283185307179586 * time / 1u) / 6.283185307179586
+VCODE CODE 0 0
 XDRV CODE VDD D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15
 + D16 D17 D18 D19 D20 D21 D22 D23 D24 D25 D26 D27 D28 D29 D30 D31
 + D32 D33 D34 D35 D36 D37 D38 D39 D40 D41 D42 D43 D44 D45 D46 D47
@@ -19,11 +17,9 @@ XDUT VDD VSS IREF LOADP LOADN OUTP OUTN D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D1
 + D32 D33 D34 D35 D36 D37 D38 D39 D40 D41 D42 D43 D44 D45 D46 D47
 + D48 D49 D50 D51 D52 D53 D54 D55 D56 D57 D58 D59 D60 D61 D62 dac6_core
 
-* The core's direct Newton iteration fails at every code in a DC sweep, so each code would cost a gmin
-* stepping. A transient converges at every step, and only the settled value at each code is read, so the
-* time step is left to the iteration count and tmax (backward Euler, truncation error not checked), and
-* devices whose voltages stand still are bypassed. This gives the INL of the DC sweep to about 0.001 LSB.
-.option noopiter method=gear maxord=1 trtol=1e6 bypass=1
+* The core's direct Newton iteration fails at every code at tt and ff, and each code then converges by
+* gmin stepping. The operating point's second direct attempt is skipped, because it only adds iterations.
+.option noopiter
 
 * the corner's bounds of one run, read back by the control section
 VINL inl_limit 0 {inl_limit_lsb}
@@ -35,11 +31,8 @@ let dnl_limit_lsb = @vdnl[dc]
 echo "inl_limit_lsb = $&inl_limit_lsb"
 echo "dnl_limit_lsb = $&dnl_limit_lsb"
 
-* step through every code
-tran 1u 63u 0 0.25u
-linearize
-let code = time / 1u
-setscale code
+* sweep every code
+dc VCODE 0 63 1
 
 * write the transfer curve and both load currents
 set wr_singlescale

@@ -62,32 +62,10 @@ def shifted_netlist(path, units, segments, shifts, bias="IREF"):
     return "\n".join(lines) + "\n", moved, len(found["other"])
 
 
-def as_dc_sweep(body, bench):
-    """The static deck's staircase turned back into one DC sweep of the code source.
-
-    The gradient's INL is about 0.008 LSB, which the transient form of the
-    static bench gets only to about 0.003 LSB, and the gate sources make the
-    transient slow. The DC sweep takes a gmin stepping at every code but is
-    exact and quicker here.
-    """
-    lines = body.split("\n")
-    code = [index for index, line in enumerate(lines) if line.startswith("BCODE CODE 0 ")]
-    sweep = [index for index, line in enumerate(lines) if line.startswith("tran ")]
-    scale = [index for index, line in enumerate(lines) if line.strip() == "setscale code"]
-    options = [index for index, line in enumerate(lines) if line.startswith(".option ") and "bypass=1" in line]
-    if not (len(code) == len(sweep) == len(scale) == len(options) == 1 and sweep[0] < scale[0]):
-        raise BenchError(f"{bench}: expected one BCODE source, one tran, one setscale code and one .option line "
-                         f"with bypass=1, to turn the staircase into a DC sweep")
-    lines[code[0]] = "VCODE CODE 0 0"
-    lines[options[0]] = ".option noopiter"
-    lines[sweep[0]:scale[0] + 1] = ["dc VCODE 0 63 1"]
-    return "\n".join(lines)
-
-
 def deck(bench, header, netlist):
-    """The static bench as a DC sweep, with the header and the shifted netlist included after its title line."""
+    """The static bench with the header and the shifted netlist included after its title line."""
     title, _, body = Path(bench).read_text().partition("\n")
-    return f"{title}\n.include \"{header}\"\n.include \"{netlist}\"\n{as_dc_sweep(body, bench)}"
+    return f"{title}\n.include \"{header}\"\n.include \"{netlist}\"\n{body}"
 
 
 def simulate(folder, text):

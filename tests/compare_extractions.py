@@ -12,7 +12,6 @@ from pathlib import Path
 import numpy as np
 
 from guidearray import linearity
-from guidearray.gradient_bench import as_dc_sweep
 
 ROOT = Path(__file__).resolve().parent.parent
 OUT = ROOT / "build" / "compare"
@@ -47,12 +46,10 @@ def without_capacitors(source, target):
 
 
 def rerun(template, folder, netlist=None, init=None):
-    """Run the static deck of a signoff run folder again as one DC sweep, with another netlist or .spiceinit."""
+    """Run the static deck of a signoff run folder again, with another netlist or .spiceinit."""
     if folder.exists():
         shutil.rmtree(folder)
     shutil.copytree(template, folder)
-    deck = folder / "run.sp"
-    deck.write_text(as_dc_sweep(deck.read_text(), deck))
     if netlist is not None:
         shutil.copy(netlist, folder / "cells.spice")
     (folder / ".spiceinit").write_text(init)
@@ -73,8 +70,8 @@ def figures(folder):
 def main():
     OUT.mkdir(parents=True, exist_ok=True)
 
-    # the capacitance-only staircase, as signoff runs it
-    step("static staircase at tt on the capacitance-only extraction")
+    # the capacitance-only sweep, as signoff runs it
+    step("static sweep at tt on the capacitance-only extraction")
     signoff("sim", str(CONFIG), "static", "--corner", "tt", "--samples", "0", "--out", str(OUT / "c"))
     template = OUT / "c" / "spec" / "static" / "tt"
     init = (OUT / "c" / "spice" / ".spiceinit").read_text()
@@ -85,8 +82,8 @@ def main():
     dropped = without_capacitors(OUT / "rc" / "dac6_core.spice", OUT / "rc" / "dac6_core_no_c.spice")
     step(f"left out {dropped} capacitors of the resistance extraction")
 
-    # three DC sweeps side by side: c, rc without capacitors, and c without the kit's init line
-    step("DC sweeps of the c netlist, the rc netlist and the c netlist without set skywaterpdk")
+    # three sweeps side by side: c, rc without capacitors, and c without the kit's init line
+    step("sweeping the c netlist, the rc netlist and the c netlist without set skywaterpdk")
     plain_init = "\n".join(line for line in init.splitlines() if line.strip() != "set skywaterpdk") + "\n"
     with ThreadPoolExecutor(3) as pool:
         jobs = {
@@ -99,7 +96,6 @@ def main():
     c_curve, c_inl = figures(OUT / "c_run")
     rc_curve, rc_inl = figures(OUT / "rc_run")
     plain_curve, _ = figures(OUT / "plain_run")
-    staircase, staircase_inl = figures(template)
     lsb = -(c_curve["vdiff"][-1] - c_curve["vdiff"][0]) / 63
 
     # the table of the core's page
@@ -111,10 +107,6 @@ def main():
     print(f"largest difference of INL at any code: {np.max(np.abs(rc_inl - c_inl)):.4f} LSB")
     print(f"largest difference of V(OUTP) - V(OUTN) at any code: "
           f"{np.max(np.abs(rc_curve['vdiff'] - c_curve['vdiff'])) / lsb:.4f} LSB")
-    staircase_dnl = linearity.endpoint(staircase["vdiff"])[1]
-    c_dnl = linearity.endpoint(c_curve["vdiff"])[1]
-    print(f"staircase of the static bench against the DC sweep, c netlist: INL differs by at most "
-          f"{np.max(np.abs(staircase_inl - c_inl)):.4f} LSB and DNL by {np.max(np.abs(staircase_dnl - c_dnl)):.4f} LSB")
     print(f"sweeps took {seconds['c']:.1f} s (c), {seconds['rc']:.1f} s (rc) and {seconds['plain']:.1f} s "
           f"(c without set skywaterpdk), three side by side")
     for name in ("vdiff", "iloadp", "iloadn"):

@@ -101,27 +101,11 @@ def test_command_without_run_folder_fails_in_one_line(monkeypatch, capsys):
     assert "SIGNOFF_HEADER" in error and len(error.strip().splitlines()) == 1
 
 
-STATIC = Path(__file__).resolve().parent.parent / "benches" / "static.sp"
-
-
-def test_deck_is_the_static_bench_as_a_dc_sweep():
-    text = gradient_bench.deck(STATIC, "h.spice", "n.spice")
-    lines = text.splitlines()
-    assert lines[:3] == [STATIC.read_text().splitlines()[0], '.include "h.spice"', '.include "n.spice"']
-    assert "VCODE CODE 0 0" in lines and "dc VCODE 0 63 1" in lines and ".option noopiter" in lines
-    assert not any(line.startswith(("BCODE", "tran ", "linearize", "setscale")) for line in lines)
-    assert "wrdata static.dat vdiff iloadp iloadn" in lines and "XDRV CODE VDD D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 " \
-        "D12 D13 D14 D15" in lines
-
-
-@pytest.mark.parametrize("old", ["BCODE CODE 0 ", "tran 1u", "setscale code", "bypass=1"])
-def test_deck_without_a_part_of_the_staircase_fails(tmp_path, old):
-    bench = tmp_path / "static.sp"
-    text = STATIC.read_text()
-    assert old in text
-    bench.write_text(text.replace(old, "bypass=0" if old == "bypass=1" else "* removed " + old.replace(" ", "_")))
-    with pytest.raises(gradient_bench.BenchError, match="turn the staircase into a DC sweep"):
-        gradient_bench.deck(bench, "h.spice", "n.spice")
+def test_deck_keeps_the_title_first(tmp_path):
+    bench = tmp_path / "bench.sp"
+    bench.write_text("* title\nV1 a 0 1\n.end\n")
+    text = gradient_bench.deck(bench, "h.spice", "n.spice")
+    assert text.splitlines()[:3] == ["* title", '.include "h.spice"', '.include "n.spice"']
 
 
 def test_shifted_unit_loses_current_by_its_gm(tmp_path):
