@@ -108,9 +108,27 @@ The report beside each array gives its drawn area against the placer's extent, t
 | `OUTP`, `OUTN` | output | bottom ends of the loads; unit current steered to `OUTP` pulls `OUTP` down |
 | `D0` to `D62` | input | unit drives; `D<u>` high steers unit u to `OUTP` |
 
-The core is 86.04 by 197.78 um, 17,017 um2 against the limit of 20,000 um2 (Core dac6_core, and signoff's `core_area` in the CI run of commit 5c7371b). The switch row takes its unit inputs in the left-to-right order of the array's pins, so the jogs between them need two met3 tracks. The drives leave the bottom edge in the order of the switch row's columns, which the report lists. Signoff extracts the core with resistance and capacitance in about 15 s, to 33,600 resistors and 21,000 capacitors. Simulations run with KLU, because ngspice's own solver had not reached an operating point of the extracted core after six minutes, where KLU takes about a minute. The direct Newton iteration fails at `tt` and `ff`, even on the schematic core (a lone driver inverter of the switch cell at `ff` and -40 C already fails from its start at 0 V), and ngspice falls back to gmin stepping. Where that fails too, source stepping takes over and one operating point can take ten minutes.
+The core is 86.04 by 197.78 um, 17,017 um2 against the limit of 20,000 um2 (Core dac6_core, and signoff's `core_area` in the CI run of commit 5c7371b). The switch row takes its unit inputs in the left-to-right order of the array's pins, so the jogs between them need two met3 tracks. The drives leave the bottom edge in the order of the switch row's columns, which the report lists. Signoff extracts the core with capacitance only, to 912 devices and about 6,300 capacitors, because the netlist with resistance (33,600 resistors and 21,000 capacitors) takes about a minute for one static sweep and never finishes a transient. The two extractions give nearly the same static figures (Static linearity of dac6_core, section Extraction). Every other cell keeps its resistance. Simulations run with KLU and with `set skywaterpdk`, which halves the kit's model expansion and leaves the currents unchanged. The direct Newton iteration of the core fails at every code of the static sweep at tt, ss and ff, even on the schematic core, and ngspice falls back to gmin stepping at each. Where that fails too, source stepping takes over and one operating point can take ten minutes.
 
 The cascode bias is made on chip (Cascode bias of dac6). The bench `bias` reads the saturation margins of the segment and the cascode of the units nearest to and farthest from the centroid at full scale, and `guidearray margins` turns the bench's log into the rows `segment_margin` and `cascode_margin`, each at least 100 mV at tt, ss and ff. In the CI run of commit 5c7371b the least were 145.8 mV on the segment at `ff` and 146.0 mV on the cascode at `ss`. Over the corners and the four crossings, run once outside CI (Cascode bias of dac6, section Margins on the extracted core), the least were 142.2 mV on the segment at `ss` and -40 C and 146.8 mV on the cascode at `ss`.
+
+## Static linearity
+
+The bench `static` sweeps all 64 codes of the extracted core in one DC sweep of a code source. Each drive `D<u>` is a behavioural source that rises as the code passes the rank of unit u in the placement's `sequence`, vdd / (1 + exp(-60 (code - rank - 0.5))), which is 0 or vdd to better than 1e-10 at every integer code. `guidearray drives` types these sources out from the placement file into `build/benches/static_drives.spice`, which signoff includes in every simulation and compares with the committed copy `benches/static_drives.spice` (taken in by `make accept-benches`). `LOADP` and `LOADN` are held at `VDD` through zero-volt sources, so the bench reads both load currents, and `IREF` is 10 uA. The deck writes the transfer curve, and `guidearray linearity` prints the figures.
+
+The core's direct Newton iteration fails at every code, so ngspice reaches each code by gmin stepping, and one run takes 25 to 28 s on one core, more than twice the 12 s the plan allows. The attempts to make it faster are in Static linearity of dac6_core, section Run time.
+
+| Figure | Meaning |
+|---|---|
+| `inl_lsb` | largest \|INL\| over the 64 codes, endpoint fit on V(OUTP) - V(OUTN), one LSB the mean step |
+| `dnl_lsb` | largest \|DNL\| over the 63 steps |
+| `inl_ok`, `dnl_ok` | 1 when every code is within the corner's `inl_limit_lsb` and `dnl_limit_lsb`, else 0 |
+| `ifs_ua` | current of `LOADP` at code 63 less that at code 0 |
+| `inl_code`, `dnl_step` | the code and the step of the largest error |
+
+The rows `inl_yield` and `dnl_yield` run 40 Monte Carlo samples at each of tt, ss and ff, and `full_scale` the nominal run. A differential output that rises with the code (the outputs exchanged), a current of `LOADP` that falls, a curve that skips or repeats a code, and a missing bound in the log are failures. The results, the run time, the comparison of the two extractions and the crossings are in Static linearity of dac6_core.
+
+The bench `gradient` runs `guidearray gradientsim` on signoff's extracted core. It finds the three segments of every unit and of the reference with `guidearray/segments.py` (a device with its gate on `IREF`, one diffusion on the unit net and the other on `VSS`, in either order), moves their gates to a node of their own behind a source of the unit's mean threshold shift under `spec/gradient_stress.json`, taken from the unit's place in the placement file, and sweeps the 64 codes with the static deck. The cascode, the bias block's copy segments and its decoupling devices are left alone. It prints `inl_lsb` for the stretch row `gradient_inl` and fails unless it finds exactly three segments in every unit and in the reference.
 
 The units are topologically the same, so LVS cannot tell a drive that steers the wrong unit. The planted fault `drive_swap`, which exchanges the labels `D0` and `D1`, passes LVS and is caught by the drive check below.
 
@@ -172,21 +190,21 @@ To pass the tests on a fresh machine:
 
     make test
 
-`make` installs the virtual environment `.venv`, makes the mismatch fit, the sizing and the four placements, and writes the GDS of every signed-off cell to `build/gds/`. `make study` adds the proofs and the gradient checks. Every output of the build goes under `build/`, and nothing committed is rewritten except by `make accept-sizing`. Every ngspice job has its own folder under `build/run/`, runs with one thread and takes a fixed seed. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that failed is listed in `signoff/pending`, which holds every row, cell and fault of the plan that is not built yet.
+`make` installs the virtual environment `.venv`, makes the mismatch fit, the sizing and the four placements, writes the GDS of every signed-off cell to `build/gds/` and the drives of the static benches to `build/benches/`. `make study` adds the proofs and the gradient checks. Every output of the build goes under `build/`, and nothing committed is rewritten except by `make accept-sizing`. Every ngspice job has its own folder under `build/run/`, runs with one thread and takes a fixed seed. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that failed is listed in `signoff/pending`, which holds every row, cell and fault of the plan that is not built yet.
 
 A command that cannot do its job prints one line that names the bad input, on stderr, and exits non-zero without leaving an output behind.
 
-CI runs `.ci/run`, which installs into a fresh virtual environment, runs `make test`, draws the layouts from source, runs `signoff run signoff/dac6.toml` whole and prints `signoff/pending`.
+CI runs `.ci/run`, which installs into a fresh virtual environment, runs `make test`, draws the layouts from source, types out the drives, runs `signoff run signoff/dac6.toml` whole and prints `signoff/pending`.
 
 ## Files
 
 | Folder | Contents |
 |---|---|
-| `guidearray/` | `cli.py`, `mismatch.py`, `sizing.py` and its report, `patterns.py`, `gradient.py`, `proof.py`, `ringcheck.py`, `drivecheck.py` (the drive map of the drawn core), `wirecap.py`, `segments.py` (the segments of an extracted array), `margins.py` (the saturation margins of the bias bench), `load_resistance.py` (the resistance of a load from a netlist), `spice.py` (the ngspice jobs of the tool's own studies), `plots.py` |
+| `guidearray/` | `cli.py`, `mismatch.py`, `sizing.py` and its report, `patterns.py`, `gradient.py`, `proof.py`, `ringcheck.py`, `drivecheck.py` (the drive map of the drawn core), `drives.py` (the behavioural drives of the static benches), `linearity.py` (INL, DNL and full scale of the static bench), `gradient_bench.py` (the gradient re-simulation of the extracted core), `wirecap.py`, `segments.py` (the segments of an extracted array), `margins.py` (the saturation margins of the bias bench), `load_resistance.py` (the resistance of a load from a netlist), `spice.py` (the ngspice jobs of the tool's own studies), `plots.py` |
 | `guidearray/layout/` | `rules.py` (the kit's rule values), `current.py` (the kit's current densities carried to 125 C), one module per device (`mosfet.py`, `tap.py`, `vias.py`, `resistor.py`) and one per cell, `cs_array.py` (the unit array, its netlist and its report), `jogs.py` (the unit pins led to the switch row), `dac6_core.py` (the core, its netlist and its report) |
 | `cells/` | SPICE subcircuits of the cells, hand-written except the segment netlists and the array netlists, which say on their first lines which command wrote them |
-| `benches/` | ngspice decks that signoff runs |
+| `benches/` | ngspice decks that signoff runs, and the drives of the static benches (generated by `guidearray drives`, taken in by `make accept-benches`) |
 | `signoff/` | `dac6.toml`, the locked `dac6.limits.toml` and `pending` |
 | `spec/` | the locked stress gradient |
 | `doc/` | the sizing report, the reports of the two arrays and of the core, the layout study, the results of `unit_slice`, the switch row and the loads, the cascode bias and the design review table |
-| `tests/` | tests, with `cases/`, `fixtures/` and `faults/` (the planted faults `centroid_swap`, `rotation_drop`, `unit_l_cut`, `guard_ring_removed` and `drive_swap`), and the study of the cascode bias sizes, `bias_study.py` |
+| `tests/` | tests, with `cases/`, `fixtures/` and `faults/` (the planted faults `centroid_swap`, `rotation_drop`, `unit_l_cut`, `guard_ring_removed` and `drive_swap`), the study of the cascode bias sizes, `bias_study.py`, the comparison of the core's two extractions, `compare_extractions.py`, and the timing of static runs, `speed_static.py` |
