@@ -75,7 +75,7 @@ The plan of dac6 was reviewed before any design work (R1 to R9), once the sizing
    * - R13
      - The core extracted with resistance has 33,600 resistors and 21,000 capacitors. Its static sweep took 47 to 61 s and its 12 ns transient never finished, so the 240 static runs did not fit CI. A ``d_lut`` decoder in a DC sweep costs a full operating point per code.
      - high
-     - The core is extracted with capacitance only, ``set skywaterpdk`` halves the kit's model expansion, and the static bench drives the core with behavioural sources typed out from the placement's sequence. The comparison of the two extractions is rerun whenever the core's wiring changes.
+     - The core is extracted with capacitance only, ``set skywaterpdk`` is passed through signoff's init (it leaves the static currents unchanged bit for bit, and with the kit's combined models it saves no measurable time), and the static bench drives the core with behavioural sources typed out from the placement's sequence. The comparison of the two extractions is rerun whenever the core's wiring changes.
      - ``parasitics = "c"`` on ``dac6_core`` in ``signoff/dac6.toml``, the comparison of the two extractions by ``tests/compare_extractions.py`` and the benchmark by ``tests/speed_static.py`` (Static linearity of dac6_core, sections Extraction and Run time). The static run is slower than this fix expected, because the core's direct Newton iteration fails at every code, and the miss is listed in ``signoff/pending``.
    * - R14
      - The whole ``dac6`` extracted with resistance would meet the same collapse of the time step as the core.

@@ -7,6 +7,7 @@ import pytest
 
 from guidearray import gradient, gradient_bench, spice
 from command_line import run
+from test_segments import rewritten as rewritten_case
 
 CASES = Path(__file__).resolve().parent / "cases"
 NETLIST = CASES / "gradient_two_units.spice"
@@ -14,18 +15,14 @@ PLACEMENT = CASES / "placement_hex_two_units.json"
 QUADRATIC = CASES / "gradient_two_units_x2.json"
 
 
+def rewritten(tmp_path, old, new):
+    return rewritten_case(tmp_path, old, new, NETLIST)
+
+
 def shifts_of(coefficients=QUADRATIC):
     # the two-unit placement is not a whole hex array, so it is read as it stands
     placement = json.loads(PLACEMENT.read_text())
     return gradient_bench.unit_shifts(placement, gradient.load_coefficients(coefficients))
-
-
-def rewritten(tmp_path, old, new):
-    path = tmp_path / "case.spice"
-    text = NETLIST.read_text()
-    assert old in text
-    path.write_text(text.replace(old, new))
-    return path
 
 
 def test_unit_shifts_by_hand():

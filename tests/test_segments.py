@@ -28,9 +28,9 @@ def test_other_subcircuits_and_devices_are_passed_over(tmp_path):
     assert find(path, 2, 3)[0] == ["X0", "X1", "X2"]
 
 
-def rewritten(tmp_path, old, new):
+def rewritten(tmp_path, old, new, source=TWO_UNITS):
     path = tmp_path / "case.spice"
-    text = TWO_UNITS.read_text()
+    text = source.read_text()
     assert old in text
     path.write_text(text.replace(old, new))
     return path

@@ -1,0 +1,69 @@
+# Static linearity of dac6_core
+
+The bench `static` measures the transfer curve of the extracted core over all 64 codes in one DC sweep of a code source. Each drive `D<u>` is a behavioural source that rises as the code passes the rank of unit u in the hex placement's switching sequence, so the units switch on in the order that the decoder will use. `LOADP` and `LOADN` are held at `VDD` through zero-volt sources and `IREF` is 10 uA. `guidearray linearity` takes the endpoint INL and the DNL of V(OUTP) - V(OUTN), with one LSB the mean step, and the full scale as the current of `LOADP` at code 63 less that at code 0.
+
+Unless another run is named, the figures below come from a `signoff run signoff/dac6.toml` outside CI on 8 cores, started three minutes before commit d09b4c2 with the same benches and netlists (the sign-off run of d09b4c2).
+
+## Results
+
+| Corner | INL yield | DNL yield | Worst INL of 40 samples (LSB) | Worst DNL of 40 samples (LSB) | Full scale (uA) | Nominal INL (LSB) |
+|---|---|---|---|---|---|---|
+| `tt` | 1.00 | 1.00 | 0.185 | 0.070 | 605.2 | 0.00005 |
+| `ss` | 1.00 | 1.00 | 0.153 | 0.057 | 612.6 | 0.0004 |
+| `ff` | 1.00 | 1.00 | 0.223 | 0.084 | 597.3 | 0.00004 |
+
+Every sample of every corner is within 0.5 LSB of INL and DNL, so `inl_yield` and `dnl_yield` are met with margin. The full scale is 4 to 5 % under 630 uA, because the reference orbit is diode connected and its drain sits about 0.4 V above the unit drains (Cascode bias of dac6). The full scale comes from the nominal runs of that sign-off run, and the nominal INL from `signoff sim signoff/dac6.toml static --samples 0` at each corner on the same tree. A sign-off run of commit ad5a0a1, whose bench was a transient form (section Run time), gave yields of 1.00 and worst figures within 0.001 LSB of these.
+
+## Extraction
+
+The core is extracted with capacitance only. `tests/compare_extractions.py` sweeps the core at tt without mismatch on signoff's capacitance-only netlist and on its netlist with resistance, with the capacitors left out, which is exact at DC. You rerun it whenever the core's wiring changes.
+
+| Netlist | Full scale (uA) | Peak INL (LSB) |
+|---|---|---|
+| `rc`, capacitors left out | 607.3 | 0.0026 |
+| `c` | 605.2 | 0.0001 |
+
+The two differ by at most 0.0026 LSB of INL at any code (run of `tests/compare_extractions.py` on commit 895feda). The same run swept the `c` netlist without `set skywaterpdk` and found V(OUTP) - V(OUTN) and both load currents bit for bit at every code. It saved no time there (26.0 s without it and 25.7 s with it, side by side), because signoff includes the kit's combined models, whose expansion takes about 1.3 s.
+
+## Gradient
+
+The bench `gradient` moves the gates of each unit's three segments by the unit's mean threshold shift under the locked stress gradient and sweeps the codes. It found 192 segments and the 3 of the reference, and left alone the bias block's 3 copy segments and 7 decoupling fingers on `IREF`.
+
+| Corner | Bench (LSB) | Analysis, per unit (LSB) | Analysis, per segment (LSB) |
+|---|---|---|---|
+| `tt` | 0.0078 | 0.0078 | 0.0109 |
+| `ss` | 0.0064 | 0.0058 | 0.0071 |
+| `ff` | 0.0096 | not available | not available |
+
+At tt the bench and the per-unit mode of `guidearray gradient` agree within 1 % (0.007762 and 0.007831 LSB), well inside the 20 % the plan allows, and the per-segment mode, which includes the spread inside each orbit, is 0.0109 LSB. The bench's figure includes the nominal INL of the wiring, 0.00005 LSB at tt. At ss they differ by 9 %. At ff the analysis refuses the sizing's segment curve, because the log of its current departs 0.0026 from the quartic fit near the operating point, against the 0.002 that the analysis accepts, so no analytic figure is given there. The bench figures are those of the stretch row `gradient_inl` in the signoff run, and the analysis figures come from `guidearray gradient --placement build/placement/hex.json --coeffs spec/gradient_stress.json --mode unit` (and `--mode segment`) with `--corner`.
+
+## Planted fault unit_l_cut
+
+Under `unit_l_cut` the three segments of unit 0 are drawn with L 30 % short. LVS of `cs_array_hex` catches it. The entry `unit_l_cut_dnl` also runs `dnl_yield` on the faulty core, and there the worst DNL of each sample is 0.16 to 0.32 LSB, always at step 6, where unit 0 switches on, so every sample passes 0.5 LSB and the yield stays 1.00 (115 of the 120 samples of the sign-off run on commit d09b4c2 had finished when that run was stopped). The fault is not caught by the DNL row, as the design review expected, and the miss is listed in `signoff/pending`.
+
+## Crossings
+
+The static and bias benches were run once outside CI at the four crossings, without mismatch, with `signoff sim` and a temporary configuration that adds the crossings as corners (commit 895feda).
+
+| Crossing | Full scale (uA) | Peak INL (LSB) | Peak DNL (LSB) | Segment margin (mV) | Cascode margin (mV) |
+|---|---|---|---|---|---|
+| `ss` at -40 C | 595.7 | 0.00008 | 0.00001 | 136.4 | 311.2 |
+| `ff` at 125 C and 1.62 V | 613.2 | 0.00008 | 0.00001 | 197.0 | 283.6 |
+| `ss` with low resistors | 612.6 | 0.00006 | 0.00001 | 207.0 | 181.3 |
+| `ff` with high resistors | 613.2 | 0.0010 | 0.0003 | 196.5 | 236.6 |
+
+Every crossing meets the full-scale row and both margins. The switch goes into triode at full scale with fast transistors and high resistors, and that costs 0.001 LSB of INL, against 0.0001 LSB or less elsewhere. The least margin is the segment's at `ss` and -40 C, as on the netlist with resistance (Cascode bias of dac6).
+
+## Run time
+
+One static run takes 22.6 to 29.3 s on one core (`tests/speed_static.py --runs 3` at tt, commit 895feda), more than twice the 12 s of the plan. About 1.3 s of it is the kit's model expansion. The rest is the sweep. The core's direct Newton iteration fails at every code, at every corner, even from the solution of the code before and on the schematic core, so each code converges by dynamic gmin stepping in about 100 iterations. The operating point's second direct attempt is skipped (`.option noopiter`), which saves a third of the time with currents equal to 0.1 uV.
+
+These attempts did not bring it under 12 s:
+
+| Attempt | Outcome |
+|---|---|
+| Solver settings: `itl1`, `itl2`, `reltol` up to 1e-2, `vntol` up to 1e-3, `abstol` up to 1e-6, `gmin` from 0 to 1e-8, `rshunt` from 1e9 to 1e11, `gminfactor`, true gmin stepping, device bypass, the sparse solver, the binned model library | no setting makes the direct iteration converge on the whole core; true gmin stepping falls back to source stepping and takes minutes |
+| The cause, on a reduced netlist of six switch cells with 1 kOhm loads | it needs at least two driver nfets that are off and switches of L 0.15 um. With the outputs held by sources, with pfet drivers alone, or with the switches at L 0.5 um it converges. The Jacobian at the solution has a condition number of 4.4e4, and the switch's derivatives agree with finite differences, so the cause was not found |
+| The sweep as one transient of a smooth code staircase, with backward Euler, the truncation error not checked and device bypass | 8.7 s at tt without mismatch and INL within 0.003 LSB of the DC sweep on nine Monte Carlo samples, but 31 to 353 s a run on the core under `unit_l_cut`, so it was dropped |
+
+The cost matters most in the fault entry `unit_l_cut_dnl`, because signoff runs a fault's spec rows on one core, so its 120 static runs take about 55 minutes whatever the machine. The miss is listed in `signoff/pending`.
