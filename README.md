@@ -116,7 +116,7 @@ The cascode bias is made on chip (Cascode bias of dac6). The bench `bias` reads 
 
 The bench `static` sweeps all 64 codes of the extracted core in one DC sweep of a code source. Each drive `D<u>` is a behavioural source that rises as the code passes the rank of unit u in the placement's `sequence`, vdd / (1 + exp(-60 (code - rank - 0.5))), which is 0 or vdd to better than 1e-10 at every integer code. `guidearray drives` types these sources out from the placement file into `build/benches/static_drives.spice`, which signoff includes in every simulation and compares with the committed copy `benches/static_drives.spice` (taken in by `make accept-benches`). `LOADP` and `LOADN` are held at `VDD` through zero-volt sources, so the bench reads both load currents, and `IREF` is 10 uA. The deck writes the transfer curve, and `guidearray linearity` prints the figures.
 
-The core's direct Newton iteration fails at every code, so ngspice reaches each code by gmin stepping, and one run takes 25 to 28 s on one core, more than twice the 12 s the plan allows. The attempts to make it faster are in Static linearity of dac6_core, section Run time.
+The core's direct Newton iteration fails at every code, so ngspice reaches each code by gmin stepping, and one run takes 22.6 to 29.3 s on one core (`tests/speed_static.py`), about twice the 12 s the plan allows. The attempts to make it faster are in Static linearity of dac6_core, section Run time.
 
 | Figure | Meaning |
 |---|---|
