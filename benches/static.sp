@@ -17,7 +17,7 @@ XDUT VDD VSS IREF LOADP LOADN OUTP OUTN D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D1
 + D32 D33 D34 D35 D36 D37 D38 D39 D40 D41 D42 D43 D44 D45 D46 D47
 + D48 D49 D50 D51 D52 D53 D54 D55 D56 D57 D58 D59 D60 D61 D62 dac6_core
 
-* The core's direct Newton iteration fails at every code at tt and ff, and each code then converges by
+* The core's direct Newton iteration fails at every code at tt, ss and ff, and each code then converges by
 * gmin stepping. The operating point's second direct attempt is skipped, because it only adds iterations.
 .option noopiter
 
