@@ -39,7 +39,7 @@ At tt the bench and the per-unit mode of `guidearray gradient` agree within 1 % 
 
 ## Planted fault unit_l_cut
 
-Under `unit_l_cut` the three segments of unit 0 are drawn with L 30 % short. LVS of `cs_array_hex` catches it. The entry `unit_l_cut_dnl` also runs `dnl_yield` on the faulty core, and there the worst DNL of each sample is 0.16 to 0.32 LSB, always at step 6, where unit 0 switches on, so every sample passes 0.5 LSB and the yield stays 1.00 (115 of the 120 samples of the sign-off run on commit d09b4c2 had finished when that run was stopped). The fault is not caught by the DNL row, as the design review expected, and the miss is listed in `signoff/pending`.
+Under `unit_l_cut` the three segments of unit 0 are drawn with L 30 % short. LVS of `cs_array_hex` catches it. The entry `unit_l_cut_dnl` also runs `dnl_yield` on the faulty core, and there the worst DNL of each sample is 0.161 to 0.321 LSB, always at step 6, where unit 0 switches on, so every one of the 120 samples passes 0.5 LSB and the yield stays 1.00 at tt, ss and ff (the clean-clone CI run of commit 60e4a65). The fault is not caught by the DNL row, as the design review expected, and the miss is listed in `signoff/pending`.
 
 ## Crossings
 
@@ -66,4 +66,4 @@ These attempts did not bring it under 12 s:
 | The cause, on a reduced netlist of six switch cells with 1 kOhm loads | it needs at least two driver nfets that are off and switches of L 0.15 um. With the outputs held by sources, with pfet drivers alone, or with the switches at L 0.5 um it converges. The Jacobian at the solution has a condition number of 4.4e4, and the switch's derivatives agree with finite differences, so the cause was not found |
 | The sweep as one transient of a smooth code staircase, with backward Euler, the truncation error not checked and device bypass | 8.7 s at tt without mismatch and INL within 0.003 LSB of the DC sweep on nine Monte Carlo samples, but 31 to 353 s a run on the core under `unit_l_cut`, so it was dropped |
 
-The cost matters most in the fault entry `unit_l_cut_dnl`, because signoff runs a fault's spec rows on one core, so its 120 static runs take about 55 minutes whatever the machine. The miss is listed in `signoff/pending`.
+The cost matters most in the fault entry `unit_l_cut_dnl`, because signoff runs a fault's spec rows on one core, so its 120 static runs take about 55 minutes whatever the machine. The clean-clone CI run of commit 60e4a65 on 6 cores took 4,399 s, of which 715 s went to the spec check and 3,390 s to the faults, and a clean clone of commit fd3a4eb pinned to 2 cores took 5,579 s (spec 1,869 s, faults 3,416 s). Both are over the 60 minutes that CI is allowed, and both misses are listed in `signoff/pending`.
