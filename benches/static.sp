@@ -17,8 +17,8 @@ XDUT VDD VSS IREF LOADP LOADN OUTP OUTN D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D1
 + D32 D33 D34 D35 D36 D37 D38 D39 D40 D41 D42 D43 D44 D45 D46 D47
 + D48 D49 D50 D51 D52 D53 D54 D55 D56 D57 D58 D59 D60 D61 D62 dac6_core
 
-* The core's direct Newton iteration fails at every code at tt, ss and ff, and each code then converges by
-* gmin stepping. The operating point's second direct attempt is skipped, because it only adds iterations.
+* The first code's operating point fails by direct Newton iteration from the simulator's starting guess at
+* tt, ss and ff, and converges by gmin stepping. Its second direct attempt is skipped, as it only adds iterations.
 .option noopiter
 
 * the corner's bounds of one run, read back by the control section
@@ -31,7 +31,15 @@ let dnl_limit_lsb = @vdnl[dc]
 echo "inl_limit_lsb = $&inl_limit_lsb"
 echo "dnl_limit_lsb = $&dnl_limit_lsb"
 
-* sweep every code
+* Sweep every code, each from the solution of the code before. The kit is read in ngspice's HSPICE
+* compatibility mode (ngbehavior hsa in .spiceinit), and in that mode a DC sweep solves every point as a
+* new operating point from the starting guess, which on this core takes gmin stepping at every code.
+* The compatibility flags are set again from ngbehavior whenever ngspice reads a file, so the deck unsets
+* ngbehavior and reads an empty command file once the netlist is in; the sweep then starts each code from
+* the code before.
+unset ngbehavior
+echo "*ng_script" > dcwarm.ngs
+source dcwarm.ngs
 dc VCODE 0 63 1
 
 * write the transfer curve and both load currents
