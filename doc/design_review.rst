@@ -36,7 +36,7 @@ The plan of dac6 was reviewed before any design work (R1 to R9), once the sizing
      - About 240 static sweeps at 19 s each with one operating point per code come to about 84 core-minutes, over the 60-minute limit on 2 cores.
      - high
      - Benches are budgeted in core-minutes. The static bench sweeps all 64 codes in one DC sweep or one short transient, under 8 s a run. A whole CI run is timed on 2 cores.
-     - The timed CI run on 2 cores and the benchmark of static runs, ``tests/speed_static.py`` (Static linearity of dac6_core, section Run time). One run takes about 25 s, over the 8 s of this fix and the 12 s of the later plan, and the miss is listed in ``signoff/pending``.
+     - The timed CI run on 2 cores and the benchmark of static runs, ``tests/speed_static.py`` (Static linearity of dac6_core, section Run time). One run takes 5.2 to 5.7 s, under the 8 s of this fix and the 12 s of the later plan, since the deck leaves ngspice's HSPICE compatibility mode before its sweep (``tests/test_static_sweep.py``).
    * - R6
      - Magic lists source and drain in no fixed order, and the cascode source is on the unit net too, so a segment found by its drain net could be missed or the cascode gate could be moved instead.
      - medium
@@ -76,7 +76,7 @@ The plan of dac6 was reviewed before any design work (R1 to R9), once the sizing
      - The core extracted with resistance has 33,600 resistors and 21,000 capacitors. Its static sweep took 47 to 61 s and its 12 ns transient never finished, so the 240 static runs did not fit CI. A ``d_lut`` decoder in a DC sweep costs a full operating point per code.
      - high
      - The core is extracted with capacitance only, ``set skywaterpdk`` is passed through signoff's init (it leaves the static currents unchanged bit for bit, and with the kit's combined models it saves no measurable time), and the static bench drives the core with behavioural sources typed out from the placement's sequence. The comparison of the two extractions is rerun whenever the core's wiring changes.
-     - ``parasitics = "c"`` on ``dac6_core`` in ``signoff/dac6.toml``, the comparison of the two extractions by ``tests/compare_extractions.py`` and the benchmark by ``tests/speed_static.py`` (Static linearity of dac6_core, sections Extraction and Run time). The static run is slower than this fix expected, because the core's direct Newton iteration fails at every code, and the miss is listed in ``signoff/pending``.
+     - ``parasitics = "c"`` on ``dac6_core`` in ``signoff/dac6.toml``, the comparison of the two extractions by ``tests/compare_extractions.py`` and the benchmark by ``tests/speed_static.py`` (Static linearity of dac6_core, sections Extraction and Run time). The static run took about 25 s while ngspice's HSPICE compatibility mode solved every code from the starting guess, and takes 5.2 to 5.7 s since the deck leaves that mode before its sweep.
    * - R14
      - The whole ``dac6`` extracted with resistance would meet the same collapse of the time step as the core.
      - high

@@ -108,7 +108,7 @@ The report beside each array gives its drawn area against the placer's extent, t
 | `OUTP`, `OUTN` | output | bottom ends of the loads; unit current steered to `OUTP` pulls `OUTP` down |
 | `D0` to `D62` | input | unit drives; `D<u>` high steers unit u to `OUTP` |
 
-The core is 86.04 by 197.78 um, 17,017 um2 against the limit of 20,000 um2 (Core dac6_core, and signoff's `core_area` in the CI run of commit 5c7371b). The switch row takes its unit inputs in the left-to-right order of the array's pins, so the jogs between them need two met3 tracks. The drives leave the bottom edge in the order of the switch row's columns, which the report lists. Signoff extracts the core with capacitance only, to 912 devices and about 6,300 capacitors, because the netlist with resistance (33,600 resistors and 21,000 capacitors) takes about a minute for one static sweep and never finishes a transient. The two extractions give nearly the same static figures (Static linearity of dac6_core, section Extraction). Every other cell keeps its resistance. Simulations run with KLU and with `set skywaterpdk`, which leaves the currents of the static sweep unchanged bit for bit. The direct Newton iteration of the core fails at every code of the static sweep at tt, ss and ff, even on the schematic core, and ngspice falls back to gmin stepping at each. Where that fails too, source stepping takes over and one operating point can take ten minutes.
+The core is 86.04 by 197.78 um, 17,017 um2 against the limit of 20,000 um2 (Core dac6_core, and signoff's `core_area` in the CI run of commit 5c7371b). The switch row takes its unit inputs in the left-to-right order of the array's pins, so the jogs between them need two met3 tracks. The drives leave the bottom edge in the order of the switch row's columns, which the report lists. Signoff extracts the core with capacitance only, to 912 devices and about 6,300 capacitors, because the netlist with resistance (33,600 resistors and 21,000 capacitors) takes about a minute for one static sweep and never finishes a transient. The two extractions give nearly the same static figures (Static linearity of dac6_core, section Extraction). Every other cell keeps its resistance. Simulations run with KLU and with `set skywaterpdk`, which leaves the currents of the static sweep unchanged bit for bit. From ngspice's starting guess the direct Newton iteration of the core fails at most codes, at tt, ss and ff and on the schematic core too, and ngspice falls back to gmin stepping. Where that fails too, source stepping takes over and one operating point can take ten minutes.
 
 The cascode bias is made on chip (Cascode bias of dac6). The bench `bias` reads the saturation margins of the segment and the cascode of the units nearest to and farthest from the centroid at full scale, and `guidearray margins` turns the bench's log into the rows `segment_margin` and `cascode_margin`, each at least 100 mV at tt, ss and ff. On the core extracted with capacitance only, in the sign-off run of commit d09b4c2, the least were 139.1 mV on the segment at `ff` and 161.2 mV on the cascode at `ss`. Over the corners and the four crossings, run once outside CI (Cascode bias of dac6, section Margins on the extracted core), the least were 136.4 mV on the segment at `ss` and -40 C and 161.2 mV on the cascode at `ss`.
 
@@ -116,7 +116,7 @@ The cascode bias is made on chip (Cascode bias of dac6). The bench `bias` reads 
 
 The bench `static` sweeps all 64 codes of the extracted core in one DC sweep of a code source. Each drive `D<u>` is a behavioural source that rises as the code passes the rank of unit u in the placement's `sequence`, vdd / (1 + exp(-60 (code - rank - 0.5))), which is 0 or vdd to better than 1e-10 at every integer code. `guidearray drives` types these sources out from the placement file into `build/benches/static_drives.spice`, which signoff includes in every simulation and compares with the committed copy `benches/static_drives.spice` (taken in by `make accept-benches`). `LOADP` and `LOADN` are held at `VDD` through zero-volt sources, so the bench reads both load currents, and `IREF` is 10 uA. The deck writes the transfer curve, and `guidearray linearity` prints the figures.
 
-The core's direct Newton iteration fails at every code, so ngspice reaches each code by gmin stepping, and one run takes 22.6 to 29.3 s on one core (`tests/speed_static.py`), about twice the 12 s the plan allows. The attempts to make it faster are in Static linearity of dac6_core, section Run time.
+Signoff reads the kit in ngspice's HSPICE compatibility mode (`ngbehavior=hsa`), in which a DC sweep solves every point from the starting guess, and from there each code of the core needed gmin stepping. The deck therefore unsets `ngbehavior` once the netlist is read and reads an empty command file, which sets the mode's flags again, so that the sweep starts each code from the code before. One run takes 5.2 to 5.7 s on one core (`tests/speed_static.py`), under the 12 s the plan allows, where it took 22.6 to 29.3 s before (Static linearity of dac6_core, section Run time).
 
 | Figure | Meaning |
 |---|---|

@@ -56,9 +56,13 @@ Every crossing meets the full-scale row and both margins. The switch goes into t
 
 ## Run time
 
-One static run takes 22.6 to 29.3 s on one core (`tests/speed_static.py --runs 3` at tt, commit 895feda), more than twice the 12 s of the plan. About 1.3 s of it is the kit's model expansion. The rest is the sweep. The core's direct Newton iteration fails at every code, at every corner, even from the solution of the code before and on the schematic core, so each code converges by dynamic gmin stepping in about 100 iterations. The operating point's second direct attempt is skipped (`.option noopiter`), which saves a third of the time with currents equal to 0.1 uV.
+One static run takes 5.2 to 5.7 s on one core (`tests/speed_static.py --runs 3` at tt, commit b7f3db6), under the 12 s of the plan. About 1.3 s of it is the kit's model expansion, and most of the rest is the first code.
 
-These attempts did not bring it under 12 s:
+The run used to take 22.6 to 29.3 s (the same script on commit 895feda), because every one of the 64 codes converged by dynamic gmin stepping, in about 100 iterations. The cause is the simulator's mode, not the core. Signoff reads the kit in ngspice's HSPICE compatibility mode (`set ngbehavior=hsa` in the run's `.spiceinit`), and in that mode the DC sweep of ngspice 45 solves every point as a new operating point from its starting guess instead of from the point before. From the starting guess the direct Newton iteration fails on the core at most codes. The compatibility flags are set again from `ngbehavior` whenever ngspice reads a file, so the deck unsets `ngbehavior` once the netlist is in and reads an empty command file that it writes itself. The sweep then starts each code from the code before: only the first code still takes gmin stepping, and the other 63 take about 5 iterations each. The netlist is read, and the kit's models evaluated, in the compatibility mode as before.
+
+On the core at tt without mismatch the two forms agree to 1.2e-7 V in V(OUTP) - V(OUTN) (6e-6 LSB) and to 0.12 nA in either load current at every code (commit b7f3db6 against 895feda). `tests/test_static_sweep.py` takes the lines from the deck, runs them on one unit steered to its load (`tests/cases/static_stack.spice`), and checks that only the first point of a sweep takes gmin stepping with them and every point without them.
+
+The cause was found by cutting the core down. One unit's three segments, its cascode and its switch on a 63 kOhm load already fail from the starting guess. A sweep of a source that touches nothing in that circuit took gmin stepping at every point, and a sweep of one nfet took as many iterations at every point as its operating point from scratch, which pointed at the sweep and not at the circuit. These earlier attempts did not find it:
 
 | Attempt | Outcome |
 |---|---|
