@@ -1,5 +1,9 @@
-"""Static sweep of the core on its two extractions"""
+"""Static sweep of the core on its two extractions
 
+It prints the comparison and writes it to doc/dac6_core_extractions.json, which the core's page shows.
+"""
+
+import json
 import os
 import re
 import shutil
@@ -16,6 +20,7 @@ from guidearray import linearity
 ROOT = Path(__file__).resolve().parent.parent
 OUT = ROOT / "build" / "compare"
 CONFIG = ROOT / "signoff" / "dac6.toml"
+RESULT = ROOT / "doc" / "dac6_core_extractions.json"
 
 
 def step(text):
@@ -67,6 +72,13 @@ def figures(folder):
     return curve, inl
 
 
+def commit():
+    """The commit the comparison was made on, marked when the tree had changes."""
+    found = subprocess.run(["git", "describe", "--always", "--dirty", "--abbrev=7"], cwd=ROOT, check=True,
+                           capture_output=True, text=True)
+    return found.stdout.strip()
+
+
 def main():
     OUT.mkdir(parents=True, exist_ok=True)
 
@@ -101,9 +113,13 @@ def main():
     # the table of the core's page
     print("| Netlist | Full scale (uA) | Peak INL (LSB) |")
     print("|---|---|---|")
-    for name, curve, inl in (("rc, capacitors left out", rc_curve, rc_inl), ("c", c_curve, c_inl)):
+    result = {"generated_by": "tests/compare_extractions.py, do not edit", "commit": commit()}
+    for name, key, curve, inl in (("rc, capacitors left out", "rc", rc_curve, rc_inl), ("c", "c", c_curve, c_inl)):
         full_scale = (curve["iloadp"][-1] - curve["iloadp"][0]) * 1e6
         print(f"| {name} | {full_scale:.1f} | {np.max(np.abs(inl)):.4f} |")
+        result[f"{key}_full_scale_ua"] = round(float(full_scale), 3)
+        result[f"{key}_peak_inl_lsb"] = round(float(np.max(np.abs(inl))), 6)
+    result["largest_inl_difference_lsb"] = round(float(np.max(np.abs(rc_inl - c_inl))), 6)
     print(f"largest difference of INL at any code: {np.max(np.abs(rc_inl - c_inl)):.4f} LSB")
     print(f"largest difference of V(OUTP) - V(OUTN) at any code: "
           f"{np.max(np.abs(rc_curve['vdiff'] - c_curve['vdiff'])) / lsb:.4f} LSB")
@@ -112,6 +128,8 @@ def main():
     for name in ("vdiff", "iloadp", "iloadn"):
         difference = np.max(np.abs(plain_curve[name] - c_curve[name]))
         print(f"without set skywaterpdk, largest difference of {name} at any code: {difference:.3g}")
+    RESULT.write_text(json.dumps(result, indent=1) + "\n")
+    step(f"wrote {RESULT.relative_to(ROOT)}; take it into the core's page with make accept-layout")
 
 
 if __name__ == "__main__":

@@ -104,3 +104,45 @@ def test_switch_row_wider_than_the_array_fails(tmp_path, monkeypatch):
 def test_missing_placement_fails(tmp_path):
     with pytest.raises(patterns.PlacementError):
         Core(tmp_path, W, L)
+
+
+EXTRACTIONS = {"generated_by": "a test", "commit": "abc1234", "c_full_scale_ua": 605.18, "c_peak_inl_lsb": 0.00006,
+               "rc_full_scale_ua": 607.3, "rc_peak_inl_lsb": 0.0026, "largest_inl_difference_lsb": 0.0025}
+
+
+def write_extractions(tmp_path, **changes):
+    path = tmp_path / "extractions.json"
+    path.write_text(json.dumps({**EXTRACTIONS, **changes}))
+    return path
+
+
+def test_extraction_section_by_hand(tmp_path):
+    text = "\n".join(dac6_core.extraction_section(write_extractions(tmp_path)))
+    assert "| `rc`, capacitors left out | 607.3 | 0.0026 |" in text
+    assert "| `c` | 605.2 | 0.0001 |" in text
+    assert "at most 0.0025 LSB of INL at any code" in text
+    assert "on commit abc1234" in text
+
+
+def test_extraction_section_of_the_committed_comparison_reads():
+    assert dac6_core.extraction_section()[0] == "## Extraction"
+
+
+def test_missing_extraction_comparison_fails(tmp_path):
+    with pytest.raises(LayoutError, match="no such comparison"):
+        dac6_core.extraction_section(tmp_path / "none.json")
+
+
+def test_garbled_extraction_comparison_fails(tmp_path):
+    path = tmp_path / "extractions.json"
+    path.write_text('{"commit": "abc1234", ')
+    with pytest.raises(LayoutError, match="cannot read the comparison"):
+        dac6_core.extraction_section(path)
+
+
+@pytest.mark.parametrize("key, value", [("c_peak_inl_lsb", None), ("rc_full_scale_ua", -1.0),
+                                        ("largest_inl_difference_lsb", True), ("commit", ""),
+                                        ("c_full_scale_ua", "605")])
+def test_extraction_comparison_with_a_bad_figure_fails(tmp_path, key, value):
+    with pytest.raises(LayoutError, match=key):
+        dac6_core.extraction_section(write_extractions(tmp_path, **{key: value}))

@@ -1,5 +1,6 @@
 """DAC core"""
 
+import json
 from pathlib import Path
 
 import klayout.db as kdb
@@ -41,6 +42,49 @@ GAP = 400
 OFFSET_STEP = 20
 
 BLOCKS = ("cs_array_hex", "sw_row", "dac6_bias", "dac6_loads")
+
+# the static sweep of the core on its two extractions, written by tests/compare_extractions.py
+EXTRACTIONS = Path(__file__).resolve().parent.parent.parent / "doc" / "dac6_core_extractions.json"
+EXTRACTION_KEYS = ("commit", "c_full_scale_ua", "c_peak_inl_lsb", "rc_full_scale_ua", "rc_peak_inl_lsb",
+                   "largest_inl_difference_lsb")
+
+
+def extraction_section(path=EXTRACTIONS):
+    """The section of the core's page that compares the static sweeps on its two extractions."""
+    path = Path(path)
+    if not path.is_file():
+        raise LayoutError(f"{path}: no such comparison of the two extractions (run tests/compare_extractions.py)")
+    try:
+        found = json.loads(path.read_text())
+    except (OSError, UnicodeDecodeError, json.JSONDecodeError) as error:
+        raise LayoutError(f"{path}: cannot read the comparison ({' '.join(str(error).split())})") from None
+    if not isinstance(found, dict):
+        raise LayoutError(f"{path}: the comparison must be an object with {', '.join(EXTRACTION_KEYS)}")
+    for key in EXTRACTION_KEYS:
+        value = found.get(key)
+        wanted = str if key == "commit" else float
+        if wanted is float and isinstance(value, int) and not isinstance(value, bool):
+            value = float(value)
+        if not isinstance(value, wanted) or (wanted is str and not value) or (wanted is float and value < 0):
+            raise LayoutError(f"{path}: {key} must be {'a commit' if wanted is str else 'a number of at least 0'}, "
+                              f"not {found.get(key)!r}")
+        found[key] = value
+    return [
+        "## Extraction",
+        "",
+        "Signoff extracts the core with capacitance only. The static sweep at tt without mismatch gives nearly the "
+        "same figures on the netlist with resistance, with its capacitors left out, which is exact at DC.",
+        "",
+        "| Netlist | Full scale (uA) | Peak INL (LSB) |",
+        "|---|---|---|",
+        f"| `rc`, capacitors left out | {found['rc_full_scale_ua']:.1f} | {found['rc_peak_inl_lsb']:.4f} |",
+        f"| `c` | {found['c_full_scale_ua']:.1f} | {found['c_peak_inl_lsb']:.4f} |",
+        "",
+        f"The two differ by at most {found['largest_inl_difference_lsb']:.4f} LSB of INL at any code. "
+        f"`tests/compare_extractions.py` made these figures on commit {found['commit']} and wrote them to "
+        "`doc/dac6_core_extractions.json`. It is rerun whenever the core's wiring changes.",
+        "",
+    ]
 
 
 def ports(units):
@@ -141,6 +185,7 @@ class Core:
             f"to about {split_area:,.0f} um2, a saving of about {area - split_area:,.0f} um2. That routing is not "
             "drawn.",
             "",
+            *extraction_section(),
             "## Ports",
             "",
             "| Port | Layer | Where |",
