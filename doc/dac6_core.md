@@ -30,6 +30,17 @@ Each trunk of the channel takes one met3 pitch of its height, 58.5 um2 across th
 
 The drain tracks set the array's pitch (5060 nm against a segment cell of 2500 nm). With the drains above the centroid led to a second channel over the array, the busiest column would need 8 tracks and a pitch of 2760 nm, and the array with its side tracks would be about 66.3 by 44.4 um. The second channel needs a trunk for every unit too, so the core would come to about 16,787 um2, a saving of about 230 um2. That routing is not drawn.
 
+## Extraction
+
+Signoff extracts the core with capacitance only. The static sweep at tt without mismatch gives nearly the same figures on the netlist with resistance, with its capacitors left out, which is exact at DC.
+
+| Netlist | Full scale (uA) | Peak INL (LSB) |
+|---|---|---|
+| `rc`, capacitors left out | 607.3 | 0.0025 |
+| `c` | 605.2 | 0.0001 |
+
+The two differ by at most 0.0026 LSB of INL at any code. `tests/compare_extractions.py` made these figures on commit 2562e4f and wrote them to `doc/dac6_core_extractions.json`. It is rerun whenever the core's wiring changes.
+
 ## Ports
 
 | Port | Layer | Where |
