@@ -46,7 +46,7 @@ The core is now extracted with capacitance only (Static linearity of dac6_core, 
 | `ss` with low resistors | 1.064 | 1.273 | 207.0 | 181.3 |
 | `ff` with high resistors | 0.872 | 1.195 | 196.5 | 236.6 |
 
-`VCAS` is lower by 15 to 16 mV than on the netlist with resistance, and the least margin, the segment's at `ss` and -40 C, is 136.4 mV. At `ff`, `VCAS` sits below the window of about 1.18 to 1.33 V worked out for `ss`, because the window moves down with the cascode's threshold, and the segment keeps 146 mV there.
+`VCAS` is lower by 15 to 16 mV than on the netlist with resistance, and the least margin, the segment's at `ss` and -40 C, is 136.4 mV. At `ff`, `VCAS` sits below the window of about 1.18 to 1.33 V worked out for `ss`, because the window moves down with the cascode's threshold, and the segment keeps 139.1 mV there.
 
 ## Known limits
 

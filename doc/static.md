@@ -2,17 +2,17 @@
 
 The bench `static` measures the transfer curve of the extracted core over all 64 codes in one DC sweep of a code source. Each drive `D<u>` is a behavioural source that rises as the code passes the rank of unit u in the hex placement's switching sequence, so the units switch on in the order that the decoder will use. `LOADP` and `LOADN` are held at `VDD` through zero-volt sources and `IREF` is 10 uA. `guidearray linearity` takes the endpoint INL and the DNL of V(OUTP) - V(OUTN), with one LSB the mean step, and the full scale as the current of `LOADP` at code 63 less that at code 0.
 
-Unless another run is named, the figures below come from a `signoff run signoff/dac6.toml` outside CI on 8 cores, started three minutes before commit d09b4c2 with the same benches and netlists (the sign-off run of d09b4c2).
+Unless another run is named, the figures below come from the clean-clone CI run of commit b7f3db6 pinned to 2 cores (`taskset -c 0,1`). An earlier sign-off run, started three minutes before commit d09b4c2 with the bench that solved every code from the starting guess (section Run time), gave the same yields and the same worst figures to three decimals.
 
 ## Results
 
 | Corner | INL yield | DNL yield | Worst INL of 40 samples (LSB) | Worst DNL of 40 samples (LSB) | Full scale (uA) | Nominal INL (LSB) |
 |---|---|---|---|---|---|---|
-| `tt` | 1.00 | 1.00 | 0.185 | 0.070 | 605.2 | 0.00005 |
+| `tt` | 1.00 | 1.00 | 0.185 | 0.070 | 605.2 | 0.00006 |
 | `ss` | 1.00 | 1.00 | 0.153 | 0.057 | 612.6 | 0.0004 |
 | `ff` | 1.00 | 1.00 | 0.223 | 0.084 | 597.3 | 0.00004 |
 
-Every sample of every corner is within 0.5 LSB of INL and DNL, so `inl_yield` and `dnl_yield` are met with margin. The full scale is 4 to 5 % under 630 uA, because the reference orbit is diode connected and its drain sits about 0.4 V above the unit drains (Cascode bias of dac6). The full scale comes from the nominal runs of that sign-off run, and the nominal INL from `signoff sim signoff/dac6.toml static --samples 0` at each corner on the same tree. A sign-off run of commit ad5a0a1, whose bench was a transient form (section Run time), gave yields of 1.00 and worst figures within 0.001 LSB of these.
+Every sample of every corner is within 0.5 LSB of INL and DNL, so `inl_yield` and `dnl_yield` are met with margin. The full scale is 4 to 5 % under 630 uA, because the reference orbit is diode connected and its drain sits about 0.4 V above the unit drains (Cascode bias of dac6). The full scale and the nominal INL come from the nominal runs of that sign-off run. The nominal INL is that of V(OUTP) - V(OUTN). Each load current alone bends more, with a peak INL of 0.0009 LSB at tt (0.00087 LSB for `LOADP` and 0.00088 LSB for `LOADN`, from the same curve), because a unit's current falls a little as its output falls with the code, and the difference cancels most of that. A sign-off run of commit ad5a0a1, whose bench was a transient form (section Run time), gave yields of 1.00 and worst figures within 0.001 LSB of these.
 
 ## Extraction
 
@@ -35,11 +35,11 @@ The bench `gradient` moves the gates of each unit's three segments by the unit's
 | `ss` | 0.0064 | 0.0058 | 0.0071 |
 | `ff` | 0.0096 | not available | not available |
 
-At tt the bench and the per-unit mode of `guidearray gradient` agree within 1 % (0.007762 and 0.007831 LSB), well inside the 20 % the plan allows, and the per-segment mode, which includes the spread inside each orbit, is 0.0109 LSB. The bench's figure includes the nominal INL of the wiring, 0.00005 LSB at tt. At ss they differ by 9 %. At ff the analysis refuses the sizing's segment curve, because the log of its current departs 0.0026 from the quartic fit near the operating point, against the 0.002 that the analysis accepts, so no analytic figure is given there. The bench figures are those of the stretch row `gradient_inl` in the signoff run, and the analysis figures come from `guidearray gradient --placement build/placement/hex.json --coeffs spec/gradient_stress.json --mode unit` (and `--mode segment`) with `--corner`.
+At tt the bench and the per-unit mode of `guidearray gradient` agree within 1 % (0.007756 and 0.007831 LSB), well inside the 20 % the plan allows, and the per-segment mode, which includes the spread inside each orbit, is 0.0109 LSB. The bench's figure includes the nominal INL of the wiring, 0.00006 LSB at tt. At ss they differ by 9 %. At ff the analysis refuses the sizing's segment curve, because the log of its current departs 0.0026 from the quartic fit near the operating point, against the 0.002 that the analysis accepts, so no analytic figure is given there. The bench figures are those of the stretch row `gradient_inl` in the signoff run, and the analysis figures come from `guidearray gradient --placement build/placement/hex.json --coeffs spec/gradient_stress.json --mode unit` (and `--mode segment`) with `--corner`.
 
 ## Planted fault unit_l_cut
 
-Under `unit_l_cut` the three segments of unit 0 are drawn with L 30 % short. LVS of `cs_array_hex` catches it. The entry `unit_l_cut_dnl` also runs `dnl_yield` on the faulty core, and there the worst DNL of each sample is 0.161 to 0.321 LSB, always at step 6, where unit 0 switches on, so every one of the 120 samples passes 0.5 LSB and the yield stays 1.00 at tt, ss and ff (the clean-clone CI run of commit 60e4a65). The fault is not caught by the DNL row, as the design review expected, and the miss is listed in `signoff/pending`.
+Under `unit_l_cut` the three segments of unit 0 are drawn with L 30 % short. LVS of `cs_array_hex` catches it. The entry `unit_l_cut_dnl` also runs `dnl_yield` on the faulty core, and there the worst DNL of each sample is 0.161 to 0.321 LSB, always at step 6, where unit 0 switches on, so every one of the 120 samples passes 0.5 LSB and the yield stays 1.00 at tt, ss and ff (the clean-clone CI runs of commits 60e4a65 and b7f3db6). The fault is not caught by the DNL row, as the design review expected, and the miss is listed in `signoff/pending`.
 
 ## Crossings
 
@@ -70,4 +70,4 @@ The cause was found by cutting the core down. One unit's three segments, its cas
 | The cause, on a reduced netlist of six switch cells with 1 kOhm loads | it needs at least two driver nfets that are off and switches of L 0.15 um. With the outputs held by sources, with pfet drivers alone, or with the switches at L 0.5 um it converges. The Jacobian at the solution has a condition number of 4.4e4, and the switch's derivatives agree with finite differences, so the cause was not found |
 | The sweep as one transient of a smooth code staircase, with backward Euler, the truncation error not checked and device bypass | 8.7 s at tt without mismatch and INL within 0.003 LSB of the DC sweep on nine Monte Carlo samples, but 31 to 353 s a run on the core under `unit_l_cut`, so it was dropped |
 
-The cost matters most in the fault entry `unit_l_cut_dnl`, because signoff runs a fault's spec rows on one core, so its 120 static runs take about 55 minutes whatever the machine. The clean-clone CI run of commit 60e4a65 on 6 cores took 4,399 s, of which 715 s went to the spec check and 3,390 s to the faults, and a clean clone of commit fd3a4eb pinned to 2 cores took 5,579 s (spec 1,869 s, faults 3,416 s). Both are over the 60 minutes that CI is allowed, and both misses are listed in `signoff/pending`.
+The cost matters most in the fault entry `unit_l_cut_dnl`, because signoff runs a fault's spec rows on one core, so its 120 static runs take about 11 minutes whatever the machine, where they took about 55. A clean clone of commit b7f3db6 pinned to 2 cores ran CI in 1,639 s, of which 483 s went to the spec check and 892 s to the faults, within the 60 minutes that CI is allowed. With the older bench, a clean clone of commit fd3a4eb pinned to 2 cores had taken 5,579 s (spec 1,869 s, faults 3,416 s), and the CI run of commit 60e4a65 on 6 cores 4,399 s.
