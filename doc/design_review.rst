@@ -36,7 +36,7 @@ The plan of dac6 was reviewed before any design work (R1 to R9), once the sizing
      - About 240 static sweeps at 19 s each with one operating point per code come to about 84 core-minutes, over the 60-minute limit on 2 cores.
      - high
      - Benches are budgeted in core-minutes. The static bench sweeps all 64 codes in one DC sweep or one short transient, under 8 s a run. A whole CI run is timed on 2 cores.
-     - The timed CI run on 2 cores and the benchmark of static runs, ``tests/speed_static.py`` (Static linearity of dac6_core, section Run time). One run takes 5.2 to 5.7 s, under the 8 s of this fix and the 12 s of the later plan, since the deck leaves ngspice's HSPICE compatibility mode before its sweep (``tests/test_static_sweep.py``).
+     - The timed CI run on 2 cores and the benchmark of static runs, ``tests/speed_static.py`` (Static linearity of dac6_core, section Run time). One run takes 5.2 to 5.7 s, under the 8 s of this fix and the 12 s of the later plan, since the deck leaves ngspice's HSPICE compatibility mode before its sweep (``tests/test_static_sweep.py``), and a clean clone of commit b7f3db6 pinned to 2 cores ran CI in 1,639 s.
    * - R6
      - Magic lists source and drain in no fixed order, and the cascode source is on the unit net too, so a segment found by its drain net could be missed or the cascode gate could be moved instead.
      - medium

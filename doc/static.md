@@ -12,7 +12,7 @@ Unless another run is named, the figures below come from the clean-clone CI run 
 | `ss` | 1.00 | 1.00 | 0.153 | 0.057 | 612.6 | 0.0004 |
 | `ff` | 1.00 | 1.00 | 0.223 | 0.084 | 597.3 | 0.00004 |
 
-Every sample of every corner is within 0.5 LSB of INL and DNL, so `inl_yield` and `dnl_yield` are met with margin. The full scale is 4 to 5 % under 630 uA, because the reference orbit is diode connected and its drain sits about 0.4 V above the unit drains (Cascode bias of dac6). The full scale and the nominal INL come from the nominal runs of that sign-off run. The nominal INL is that of V(OUTP) - V(OUTN). Each load current alone bends more, with a peak INL of 0.0009 LSB at tt (0.00087 LSB for `LOADP` and 0.00088 LSB for `LOADN`, from the same curve), because a unit's current falls a little as its output falls with the code, and the difference cancels most of that. A sign-off run of commit ad5a0a1, whose bench was a transient form (section Run time), gave yields of 1.00 and worst figures within 0.001 LSB of these.
+Every sample of every corner is within 0.5 LSB of INL and DNL, so `inl_yield` and `dnl_yield` are met with margin. The full scale is 4 to 5 % under 630 uA, because the reference orbit is diode connected and its drain sits about 0.4 V above the unit drains (Cascode bias of dac6). The full scale and the nominal INL come from the nominal runs of that sign-off run. The nominal INL is that of V(OUTP) - V(OUTN). Each load current alone bends more, with a peak INL of 0.0009 LSB at tt (0.00087 LSB for `LOADP` and 0.00088 LSB for `LOADN`, on the nominal curve of `signoff sim signoff/dac6.toml static --samples 0` on commit b7f3db6). That is what the units' finite output resistance gives, as each output falls with the code and its units' current with it, and the difference of the two outputs cancels most of it. A sign-off run of commit ad5a0a1, whose bench was a transient form (section Run time), gave yields of 1.00 and worst figures within 0.001 LSB of these.
 
 ## Extraction
 
