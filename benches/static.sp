@@ -34,9 +34,8 @@ echo "dnl_limit_lsb = $&dnl_limit_lsb"
 * Sweep every code, each from the solution of the code before. The kit is read in ngspice's HSPICE
 * compatibility mode (ngbehavior hsa in .spiceinit), and in that mode a DC sweep solves every point as a
 * new operating point from the starting guess, which on this core takes gmin stepping at every code.
-* The compatibility flags are set again from ngbehavior whenever ngspice reads a file, so the deck unsets
-* ngbehavior and reads an empty command file once the netlist is in; the sweep then starts each code from
-* the code before.
+* ngspice sets the compatibility flags again from ngbehavior whenever it reads a file, so the deck unsets
+* ngbehavior and reads an empty command file once the netlist is in.
 unset ngbehavior
 echo "*ng_script" > dcwarm.ngs
 source dcwarm.ngs

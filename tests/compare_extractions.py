@@ -115,12 +115,11 @@ def main():
     print("|---|---|---|")
     result = {"generated_by": "tests/compare_extractions.py, do not edit", "commit": commit()}
     for name, key, curve, inl in (("rc, capacitors left out", "rc", rc_curve, rc_inl), ("c", "c", c_curve, c_inl)):
-        full_scale = (curve["iloadp"][-1] - curve["iloadp"][0]) * 1e6
-        print(f"| {name} | {full_scale:.1f} | {np.max(np.abs(inl)):.4f} |")
-        result[f"{key}_full_scale_ua"] = round(float(full_scale), 3)
+        result[f"{key}_full_scale_ua"] = round(float(curve["iloadp"][-1] - curve["iloadp"][0]) * 1e6, 3)
         result[f"{key}_peak_inl_lsb"] = round(float(np.max(np.abs(inl))), 6)
+        print(f"| {name} | {result[key + '_full_scale_ua']:.1f} | {result[key + '_peak_inl_lsb']:.4f} |")
     result["largest_inl_difference_lsb"] = round(float(np.max(np.abs(rc_inl - c_inl))), 6)
-    print(f"largest difference of INL at any code: {np.max(np.abs(rc_inl - c_inl)):.4f} LSB")
+    print(f"largest difference of INL at any code: {result['largest_inl_difference_lsb']:.4f} LSB")
     print(f"largest difference of V(OUTP) - V(OUTN) at any code: "
           f"{np.max(np.abs(rc_curve['vdiff'] - c_curve['vdiff'])) / lsb:.4f} LSB")
     print(f"sweeps took {seconds['c']:.1f} s (c), {seconds['rc']:.1f} s (rc) and {seconds['plain']:.1f} s "

@@ -136,7 +136,7 @@ def test_missing_extraction_comparison_fails(tmp_path):
 def test_garbled_extraction_comparison_fails(tmp_path):
     path = tmp_path / "extractions.json"
     path.write_text('{"commit": "abc1234", ')
-    with pytest.raises(LayoutError, match="cannot read the comparison"):
+    with pytest.raises(LayoutError, match="its JSON breaks off unfinished"):
         dac6_core.extraction_section(path)
 
 

@@ -43,16 +43,22 @@ def sweep(tmp_path, name, before):
     return vectors["v(out)"], log.count("Starting dynamic gmin stepping")
 
 
-def test_the_bench_lines_leave_gmin_stepping_to_the_first_point(tmp_path):
-    out, stepped = sweep(tmp_path, "warm", warm_lines())
+@pytest.fixture(scope="module")
+def sweeps(tmp_path_factory):
+    """The case swept once with the bench's lines and once without them."""
+    folder = tmp_path_factory.mktemp("static_sweep")
+    return sweep(folder, "warm", warm_lines()), sweep(folder, "cold", [])
+
+
+def test_the_bench_lines_leave_gmin_stepping_to_the_first_point(sweeps):
+    (out, stepped), _ = sweeps
     assert len(out) == POINTS
     assert stepped == 1
 
 
-def test_in_the_compatibility_mode_every_point_takes_gmin_stepping(tmp_path):
+def test_in_the_compatibility_mode_every_point_takes_gmin_stepping(sweeps):
     """Without the lines the kit's ngbehavior=hsa stays, and every point is solved from the starting guess."""
-    warm, _ = sweep(tmp_path, "warm", warm_lines())
-    cold, stepped = sweep(tmp_path, "cold", [])
+    (warm, _), (cold, stepped) = sweeps
     assert stepped == POINTS
     # both find the same solution, within the simulator's tolerance
     assert max(abs(a - b) for a, b in zip(warm, cold)) < 1e-5

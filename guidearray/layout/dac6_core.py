@@ -1,10 +1,10 @@
 """DAC core"""
 
-import json
 from pathlib import Path
 
 import klayout.db as kdb
 
+from .. import fields
 from . import jogs
 from .bias import draw_bias
 from .cs_array import CsArray
@@ -51,24 +51,12 @@ EXTRACTION_KEYS = ("commit", "c_full_scale_ua", "c_peak_inl_lsb", "rc_full_scale
 
 def extraction_section(path=EXTRACTIONS):
     """The section of the core's page that compares the static sweeps on its two extractions."""
-    path = Path(path)
-    if not path.is_file():
-        raise LayoutError(f"{path}: no such comparison of the two extractions (run tests/compare_extractions.py)")
-    try:
-        found = json.loads(path.read_text())
-    except (OSError, UnicodeDecodeError, json.JSONDecodeError) as error:
-        raise LayoutError(f"{path}: cannot read the comparison ({' '.join(str(error).split())})") from None
-    if not isinstance(found, dict):
-        raise LayoutError(f"{path}: the comparison must be an object with {', '.join(EXTRACTION_KEYS)}")
-    for key in EXTRACTION_KEYS:
-        value = found.get(key)
-        wanted = str if key == "commit" else float
-        if wanted is float and isinstance(value, int) and not isinstance(value, bool):
-            value = float(value)
-        if not isinstance(value, wanted) or (wanted is str and not value) or (wanted is float and value < 0):
-            raise LayoutError(f"{path}: {key} must be {'a commit' if wanted is str else 'a number of at least 0'}, "
-                              f"not {found.get(key)!r}")
-        found[key] = value
+    top = fields.read(path, LayoutError, "comparison of the two extractions",
+                      missing="no such comparison of the two extractions (run tests/compare_extractions.py)")
+    found = {key: top[key].number(low=0) for key in EXTRACTION_KEYS if key != "commit"}
+    found["commit"] = top["commit"].text()
+    if not found["commit"]:
+        top["commit"].fail("is empty, but must name the commit the comparison was made on")
     return [
         "## Extraction",
         "",

@@ -16,14 +16,9 @@ Every sample of every corner is within 0.5 LSB of INL and DNL, so `inl_yield` an
 
 ## Extraction
 
-The core is extracted with capacitance only. `tests/compare_extractions.py` sweeps the core at tt without mismatch on signoff's capacitance-only netlist and on its netlist with resistance, with the capacitors left out, which is exact at DC, and writes the figures to `doc/dac6_core_extractions.json`, which the core's page shows (Core dac6_core, section Extraction). You rerun it whenever the core's wiring changes. Its run on commit 2562e4f gave:
+The core is extracted with capacitance only. `tests/compare_extractions.py` sweeps the core at tt without mismatch on signoff's capacitance-only netlist and on its netlist with resistance, with the capacitors left out, which is exact at DC, and writes the figures to `doc/dac6_core_extractions.json`. The core's page shows them with the commit they were made on (Core dac6_core, section Extraction). You rerun it whenever the core's wiring changes.
 
-| Netlist | Full scale (uA) | Peak INL (LSB) |
-|---|---|---|
-| `rc`, capacitors left out | 607.3 | 0.0025 |
-| `c` | 605.2 | 0.0001 |
-
-The two differ by at most 0.0026 LSB of INL at any code. The same run swept the `c` netlist without `set skywaterpdk` and found V(OUTP) - V(OUTN) and both load currents bit for bit at every code. It saved no time there (7.2 s without it and 7.1 s with it, side by side), because signoff includes the kit's combined models, whose expansion takes about 1.3 s. The sweep of the `rc` netlist took 38.8 s.
+The same run, on commit 2562e4f, swept the `c` netlist without `set skywaterpdk` and found V(OUTP) - V(OUTN) and both load currents bit for bit at every code. It saved no time there (7.2 s without it and 7.1 s with it, side by side), because signoff includes the kit's combined models, whose expansion takes about 1.3 s. The sweep of the `rc` netlist took 38.8 s.
 
 ## Gradient
 
