@@ -8,6 +8,7 @@ SIZING = build/sizing/dac6.json
 PATTERNS = simple centroid circ2 hex
 PLACEMENTS = $(PATTERNS:%=build/placement/%.json)
 DRIVES = build/benches/static_drives.spice
+EDGED = build/benches/edged_drives.spice
 
 .PHONY: all mismatch sizing placements study layout benches test signoff accept-sizing accept-layout accept-benches clean
 
@@ -50,11 +51,14 @@ study: $(PLACEMENTS)
 layout: $(SIZING) $(PLACEMENTS)
 	$(BIN)/guidearray layout
 
-# behavioural drives of the static and gradient benches, in the order of the hex placement's sequence
+# behavioural drives of the static, gradient and kick benches, in the order of the hex placement's sequence
 $(DRIVES): build/placement/hex.json guidearray/drives.py
 	$(BIN)/guidearray drives --placement build/placement/hex.json --out $@
 
-benches: $(DRIVES)
+$(EDGED): build/placement/hex.json guidearray/drives.py
+	$(BIN)/guidearray drives --placement build/placement/hex.json --edge-ps 100 --out $@
+
+benches: $(DRIVES) $(EDGED)
 
 # take a new sizing into the committed report and segment netlists
 accept-sizing: $(SIZING)
@@ -67,8 +71,9 @@ accept-layout: layout
 	cp build/gds/cs_array_hex.md build/gds/cs_array_circ2.md build/gds/dac6_core.md doc/
 
 # take new drives into the committed copy
-accept-benches: $(DRIVES)
+accept-benches: $(DRIVES) $(EDGED)
 	cp $(DRIVES) benches/static_drives.spice
+	cp $(EDGED) benches/edged_drives.spice
 
 test: $(BIN)/guidearray
 	$(BIN)/python -m pytest -v tests

@@ -187,7 +187,11 @@ def drives_command(args):
 
     out = Path(args.out)
     need_file(out, "--out")
-    text = drives.static_drives(args.placement)
+    try:
+        text = drives.static_drives(args.placement) if args.edge_ps is None else \
+            drives.edged_drives(args.placement, args.edge_ps)
+    except drives.DriveError as error:
+        raise CommandError(str(error)) from None
     for path in write_files({out: text}):
         print(f"drives: wrote {path}")
 
@@ -239,6 +243,20 @@ def linearity_command(args):
         inl_limit, dnl_limit = linearity.read_limits(log)
         print(linearity.report(linearity.figures(linearity.read_curve(curve), inl_limit, dnl_limit)))
     except linearity.LinearityError as error:
+        raise CommandError(str(error)) from None
+
+
+def kick_command(args):
+    from . import kick
+
+    folder = os.environ.get("SIGNOFF_DIR")
+    if (args.dc is None or args.samples is None) and not folder:
+        raise CommandError("give --dc and --samples, or run under signoff with SIGNOFF_DIR set")
+    dc = Path(args.dc) if args.dc else Path(folder) / "kick_dc.dat"
+    samples = Path(args.samples) if args.samples else Path(folder) / "kick_samples.dat"
+    try:
+        print(kick.report(kick.figures(kick.read_dc(dc), kick.read_samples(samples))))
+    except kick.KickError as error:
         raise CommandError(str(error)) from None
 
 
@@ -466,6 +484,8 @@ def parser():
                        help="placement file whose sequence gives each unit's rank (default: %(default)s)")
     drive.add_argument("--out", default="build/benches/static_drives.spice",
                        help="SPICE file of the subcircuit static_drives (default: %(default)s)")
+    drive.add_argument("--edge-ps", type=float, metavar="PS",
+                       help="write the subcircuit edged_drives instead, each drive with a 10 to 90 %% edge of PS")
     drive.set_defaults(run=drives_command)
 
     caps = commands.add_parser("wirecap", help="wiring capacitance of the unit nets of an extracted netlist")
@@ -496,6 +516,15 @@ def parser():
                         help="log of the same run, which holds the corner's inl_limit_lsb and dnl_limit_lsb "
                              "(default: run.log in the folder that signoff gives as SIGNOFF_DIR)")
     static.set_defaults(run=linearity_command)
+
+    kicked = commands.add_parser("kick", help="disturbance of IREF, VCAS and the output current from the kick bench")
+    kicked.add_argument("--dc", metavar="FILE",
+                        help="operating points at every code that benches/kick.sp writes (default: kick_dc.dat in "
+                             "the folder that signoff gives as SIGNOFF_DIR)")
+    kicked.add_argument("--samples", metavar="FILE",
+                        help="samples of the same run's transient, one code and its values a line (default: "
+                             "kick_samples.dat in the folder that signoff gives as SIGNOFF_DIR)")
+    kicked.set_defaults(run=kick_command)
 
     resim = commands.add_parser("gradientsim", help="re-simulate the gradient on the extracted core's static sweep")
     resim.add_argument("netlist", help="flat extracted netlist of the core, as signoff's $SIGNOFF_NETLIST (required)")

@@ -12,15 +12,17 @@ import bias_bench
 from guidearray import spice
 from guidearray.layout.bias import PORTS, SIZES, draw_bias
 from guidearray.layout.build import build, segment_size
+from guidearray.layout.dac6_core import GAP
+from guidearray.layout.loads import draw_load_pair
 from guidearray.layout.draw import layer
 from guidearray.layout.rules import LAYERS
 
 ROOT = Path(__file__).resolve().parent.parent
 NETLIST = ROOT / "cells" / "dac6_bias.spice"
 
-# floorplan limits of the block in the core, in nm
-MAX_WIDTH = 46000
-MAX_HEIGHT = 30000
+# The block stands beside the load pair under the hex array, whose width sets the core's (86.04 um in
+# Core dac6_core), and the core's band grows with its height, which core_area bounds.
+ARRAY_WIDTH = 86040
 
 ALLOWED = {name for name in LAYERS if not name.startswith(("via3", "met4"))}
 DEVICE_LINE = re.compile(r"^X\S+\s+\S+\s+\S+\s+\S+\s+\S+\s+sky130_fd_pr__([np]fet_01v8)\s+w=(\S+)\s+l=(\S+)\s*$")
@@ -67,9 +69,12 @@ def netlist_widths(path=NETLIST):
 
 # size and pins
 
-def test_block_fits_its_floorplan_slot(block):
-    print(f"dac6_bias: {block.width / 1000} um by {block.height / 1000} um")
-    assert block.width <= MAX_WIDTH and block.height <= MAX_HEIGHT
+def test_block_fits_beside_the_loads(block):
+    layout = kdb.Layout()
+    layout.dbu = 0.001
+    loads = draw_load_pair(layout)
+    print(f"dac6_bias: {block.width / 1000} um by {block.height / 1000} um beside loads {loads.width / 1000} um wide")
+    assert loads.width + GAP + block.width <= ARRAY_WIDTH
     assert block.cell.bbox() == kdb.Box(0, 0, block.width, block.height)
 
 
@@ -142,13 +147,18 @@ def test_vcas_at_tt_against_hand_estimate(tt_run):
     assert bias_bench.problems(tt_run["vcas"], hand) == []
 
 
+# decoupling in F at tt as sized with the kick bench, which holds the kick within 0.05 LSB at ff with these
+DECOUPLING = {"IREF": (4.0e-12, 4.4e-12), "VCAS": (8.4e-12, 9.2e-12)}
+
+
 @pytest.mark.parametrize("net", ["IREF", "VCAS"])
-def test_decoupling_near_1_pf_and_gate_area_times_cox(tt_run, net):
+def test_decoupling_as_sized_and_gate_area_times_cox(tt_run, net):
     devices = bias_bench.decaps()[net]
     simulated, hand = tt_run[f"decap_{net.lower()}"], bias_bench.decap_hand(devices)
     area = sum(w * l for _, w, l in devices) * 1e12
     print(f"{net}: {len(devices)} fingers, {area:.1f} um2, {simulated * 1e12:.3f} pF, Cox times area {hand * 1e12:.3f} pF")
-    assert 0.95e-12 <= simulated <= 1.1e-12
+    low, high = DECOUPLING[net]
+    assert low <= simulated <= high
     assert bias_bench.DECAP_RATIO[0] <= simulated / hand <= bias_bench.DECAP_RATIO[1]
 
 

@@ -2,7 +2,7 @@
 
 import klayout.db as kdb
 
-from .draw import OVERLAP, Block, centre_x, cut, rect
+from .draw import OVERLAP, Block, centre_x, cut, cut_column, rect
 from .mosfet import diffusion_end, draw_mosfet
 from .rules import LayoutError, RULES as R, to_nm
 from .sw_cell import MET2_TRACK
@@ -17,16 +17,17 @@ SIZES = {
     "copy": (0.75, 1.5, 3),
     "mirror": (1.5, 1, 8),
     "diode": (1, 4, 1),
-    "decap_iref": (4.95, 4, 7),
-    "decap_vcas": (3.65, 4, 9),
+    "decap_iref": (14.2, 4, 10),
+    "decap_vcas": (22, 4, 13),
 }
 
 # Devices keep 0.3 um from the guard ring, where difftap.3 asks for 0.27 um.
 RING_GAP = 300
 
-# The two decoupling gate bars face each other 0.7 um apart, which leaves 0.33 um between their
-# npc, where npc.2 asks for 0.27 um.
-BAR_PITCH = 700
+# The two decoupling gate bars face each other 2.2 um apart, with a p tap strip between them. The
+# capacitors are taller than LU.2 allows with the guard ring as their only tap, since no n diffusion may
+# lie 15 um or more from a p tap.
+BAR_PITCH = 2200
 
 # The device column starts 0.8 um right of the bias net's capacitor, and the IREF strap runs
 # down the middle of that gap.
@@ -47,6 +48,13 @@ VSS_INSET = 1500
 
 # Outside the ring's tap, the psdm reaches a further 0.125 um (psd.5a).
 EDGE = TAP_WIDTH + R["implant.enclose_diff"]
+
+# The shield keeps 0.15 um inside the block's edges, so that two blocks drawn to this margin keep the
+# 0.3 um space of met3.
+SHIELD_EDGE = 150
+
+# the VSS strap's via2 column starts clear of the via stack at its foot
+STACK_REACH = 400
 
 
 def column_offset(l, index):
@@ -109,6 +117,9 @@ def draw_bias(layout, name="dac6_bias"):
     if decap_vcas.diff.bottom - nwell.top < R["nwell.space_ndiff"]:
         raise LayoutError("the VCAS capacitor sits too close to the pfet well (difftap.9)")
 
+    # draw the p tap strip between the two gate bars, across to the guard ring on each side
+    middle = (bar_iref + bar_vcas) // 2 - TAP_WIDTH // 2
+
     # draw the guard ring round everything
     # The ring's psdm reaches inside the ring, so the pfet's psdm is kept psd.2 clear of it too.
     implant = R["implant.space"] + 2 * R["implant.enclose_diff"]
@@ -116,6 +127,7 @@ def draw_bias(layout, name="dac6_bias"):
                 copy.diff.right + RING_GAP, decap_vcas.diff.right + RING_GAP)
     inner = kdb.Box(EDGE, EDGE, right, decap_vcas.diff.top + RING_GAP)
     outer = draw_guard_ring(cell, inner)
+    draw_tap_strip(cell, inner.left, middle, inner.right, middle + TAP_WIDTH, "p")
     width, height = outer.right + R["implant.enclose_diff"], outer.top + R["implant.enclose_diff"]
     ring_bottom = inner.bottom - TAP_WIDTH // 2
     ring_top = inner.top + TAP_WIDTH // 2
@@ -151,15 +163,14 @@ def draw_bias(layout, name="dac6_bias"):
         cut(cell, "mcon", x, strip.center().y)
         strap(cell, "met1", x, strip.center().y - half, pb_y, MET1_TRACK)
 
-    # lead VCAS up on met3 from the diode through the P2 drains and the VCAS gate bar to the top edge
+    # lead VCAS up on met2 from the diode through the P2 drains and the VCAS gate bar to the top edge
     p2_y = p2[0].center().y
     for strip in p2:
-        via_stack(cell, centre_x(strip), p2_y, "li1", "met3")
-    via_stack(cell, vcas_x, drain.center().y, "li1", "met3")
-    via_stack(cell, vcas_x, bar_vcas, "li1", "met3", li_along="x")
-    met3 = R["met3.width"]
-    rect(cell, "met3", vcas_x, p2_y - met3 // 2, centre_x(p2[1]), p2_y + met3 // 2)
-    vcas = strap(cell, "met3", vcas_x, drain.center().y, height, met3)
+        via_stack(cell, centre_x(strip), p2_y, "li1", "met2")
+    via_stack(cell, vcas_x, drain.center().y, "li1", "met2")
+    via_stack(cell, vcas_x, bar_vcas, "li1", "met2", li_along="x")
+    rect(cell, "met2", vcas_x, p2_y - MET2_TRACK // 2, centre_x(p2[1]), p2_y + MET2_TRACK // 2)
+    vcas = strap(cell, "met2", vcas_x, drain.center().y, height, MET2_TRACK)
 
     # lead IREF up on met2 from the copy's gate and the bias net's gate bar to the top edge
     iref_x = decap_iref.diff.right + COLUMN_GAP // 2
@@ -182,9 +193,14 @@ def draw_bias(layout, name="dac6_bias"):
     via_stack(cell, vss_x, ring_top, "met1", "met2")
     vss = strap(cell, "met2", vss_x, ring_top, height, MET2_TRACK)
 
+    # Cover the block with a met3 plate on VSS. The drives of the core cross the bias on met4, and the
+    # plate takes their coupling, which would otherwise kick IREF and VCAS at every code change.
+    shield = rect(cell, "met3", SHIELD_EDGE, SHIELD_EDGE, width - SHIELD_EDGE, height - SHIELD_EDGE)
+    cut_column(cell, "via2", vss_x, ring_top + STACK_REACH, shield.top - R["met3.enclose_via2"])
+
     # take the top end of every strap as its pin
     pins = {}
-    for port, metal, box in (("IREF", "met2", iref), ("VCAS", "met3", vcas),
+    for port, metal, box in (("IREF", "met2", iref), ("VCAS", "met2", vcas),
                              ("VDD", "met2", vdd_strap), ("VSS", "met2", vss)):
         pins[port] = (metal, kdb.Box(box.left, height - box.width(), box.right, height))
     return Block(cell, width, height, pins)

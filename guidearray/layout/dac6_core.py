@@ -9,7 +9,7 @@ from . import jogs
 from .bias import draw_bias
 from .cs_array import CsArray
 from .current import check_cuts, check_width
-from .draw import OVERLAP, cut_row, pin, rect
+from .draw import OVERLAP, cut_column, cut_row, pin, rect
 from .loads import draw_load_pair
 from .netlist import continued
 from .rules import LayoutError, RULES as R, up_to_grid
@@ -36,6 +36,12 @@ MET2_STUB = 300
 
 # Blocks keep 0.4 um from each other and from the wires between them.
 GAP = 400
+
+# The shield over IREF and VCAS starts a met3 space above the loads, whose pins reach their top edge, and
+# overlaps the bias's own plate, which stops 0.15 um inside the block. It reaches at least 1 um past the
+# outermost drives, and the lines under it keep 0.55 um inside its lower edge.
+SHIELD_MARGIN = 150
+SHIELD_OVERHANG = 1000
 
 # The switch row is tried at every offset from the left edge on this step, and the one that needs the
 # fewest jog tracks is kept.
@@ -202,17 +208,6 @@ def place(top, block, x, y):
     return {port: (metal, box.moved(x, y)) for port, (metal, box) in block.pins.items()}
 
 
-def cut_column(cell, name, x, y0, y1):
-    size, space = R[f"{name}.size"], R[f"{name}.space"]
-    half = size // 2
-    y, count = y0, 0
-    while y + size <= y1:
-        rect(cell, name, x - half, y, x + half, y + size)
-        y += size + space
-        count += 1
-    return count
-
-
 def draw_core(core, layout):
     """Draw the core as a new top cell and return it, with the heights of its bands in core.figures."""
     top = layout.create_cell(NAME)
@@ -230,10 +225,12 @@ def draw_core(core, layout):
     # stack the bands from the bottom edge
     outn_y = (R["met3.space"], R["met3.space"] + OUTN_LINE)
     loads_y = outn_y[1] + GAP
-    band_top = loads_y + loads.height
-    tracks = {"VCAS": band_top + GAP + WIRE // 2}
-    tracks["IREF"] = tracks["VDD"] = tracks["VCAS"] + WIRE_PITCH
-    tracks["VSS"] = tracks["IREF"] + WIRE_PITCH
+    band_top = loads_y + max(loads.height, bias.height)
+    shield_bottom = band_top + R["met3.space"]
+    tracks = {"IREF": shield_bottom + SHIELD_MARGIN + GAP + WIRE // 2}
+    tracks["VDD"] = tracks["IREF"]
+    tracks["VCAS"] = tracks["IREF"] + WIRE_PITCH
+    tracks["VSS"] = tracks["VCAS"] + WIRE_PITCH
     row_y = tracks["VSS"] + WIRE // 2 + GAP
     row_top = row_y + row.height
 
@@ -279,28 +276,50 @@ def draw_core(core, layout):
     ring = core.array.ring.moved(array_x, array_y)
     strap = rect(top, "met1", STRAP_X, loads_y + loads.height // 2, STRAP_X + STRAP, ring.bottom + TAP_WIDTH // 2)
 
-    # lead IREF, VDD, VCAS and VSS along their tracks to the bias
+    # Lead IREF and VCAS to the bias on met2 and VDD on met1, each pin to the left of the next line's
+    # pin so that no stub crosses a line of its own layer, and VSS on met3 above them.
     iref_line = rect(top, "met2", iref.left, tracks["IREF"] - WIRE // 2, iref.right, iref.bottom + OVERLAP)
+    layers = {"IREF": "met2", "VDD": "met1", "VCAS": "met2", "VSS": "met3"}
     ends = {"IREF": (iref_line.left, bias_pins["IREF"][1].right),
             "VDD": (bias_pins["VDD"][1].left, row_pins["VDD"][1].right),
             "VCAS": (row_pins["VCAS"][1].left, bias_pins["VCAS"][1].right),
             "VSS": (strap.left, bias_pins["VSS"][1].right)}
     for net, (left, right) in ends.items():
-        rect(top, "met3", left, tracks[net] - WIRE // 2, right, tracks[net] + WIRE // 2)
-    via_stack(top, iref_line.center().x, tracks["IREF"], "met2", "met3")
-    for net in ("IREF", "VDD", "VSS"):
+        rect(top, layers[net], left, tracks[net] - WIRE // 2, right, tracks[net] + WIRE // 2)
+
+    # climb from each bias pin to its line on met2
+    for net in ("IREF", "VDD", "VCAS", "VSS"):
         metal, target = bias_pins[net]
         middle = target.center().x
         rect(top, "met2", middle - MET2_STUB // 2, target.top - OVERLAP, middle + MET2_STUB // 2,
              tracks[net] + WIRE // 2)
-        via_stack(top, middle, tracks[net], "met2", "met3")
-    metal, target = bias_pins["VCAS"]
-    rect(top, "met3", target.left, target.top - OVERLAP, target.right, tracks["VCAS"])
+    via_stack(top, bias_pins["VDD"][1].center().x, tracks["VDD"], "met1", "met2")
+    via_stack(top, bias_pins["VSS"][1].center().x, tracks["VSS"], "met2", "met3")
+
+    # drop the switch row's trunks onto their lines
+    stacks = {}
     for net in ("VDD", "VCAS", "VSS"):
         metal, trunk = row_pins[net]
         rect(top, "met4", trunk.left, tracks[net] - WIRE // 2, trunk.right, trunk.bottom + OVERLAP)
-        cut_row(top, "via3", trunk.left + 100, trunk.right - 100, tracks[net])
+        if net == "VSS":
+            cut_row(top, "via3", trunk.left + 100, trunk.right - 100, tracks[net])
+        else:
+            stacks[net] = via_stack(top, trunk.center().x, tracks[net], layers[net], "met4")["met3"]
     via_stack(top, STRAP_X + STRAP // 2, tracks["VSS"], "met1", "met3")
+
+    # Shield IREF and VCAS from the drives with a met3 plate on VSS, joined to the VSS line and to the
+    # bias's own plate. The plate stops a met3 space short of the via stacks at the trunks.
+    space = R["met3.space_wide"]
+    shield_left = stacks["VCAS"].right + space
+    shield_right = stacks["VDD"].left - space
+    rect(top, "met3", shield_left, shield_bottom, shield_right, tracks["VSS"] + WIRE // 2)
+    rect(top, "met3", bias_x + SHIELD_MARGIN, band_top - 2 * SHIELD_MARGIN, shield_right,
+         shield_bottom + SHIELD_MARGIN)
+    drive_boxes = [row_pins[f"D{unit}"][1] for unit in range(core.units)]
+    drive_span = (min(box.left for box in drive_boxes), max(box.right for box in drive_boxes))
+    if shield_left > drive_span[0] - SHIELD_OVERHANG or shield_right < drive_span[1] + SHIELD_OVERHANG:
+        raise LayoutError(f"the shield over IREF and VCAS from {shield_left} to {shield_right} nm does not reach "
+                          f"{SHIELD_OVERHANG} nm past the drives from {drive_span[0]} to {drive_span[1]} nm")
 
     # lead OUTP down onto the loads' OUTP strap, and OUTN along the bottom edge
     metal, trunk = row_pins["OUTP"]
@@ -332,7 +351,7 @@ def draw_core(core, layout):
 
     core.figures = {"bands": {
         "OUTN line": outn_y[1] + GAP,
-        "loads and bias": loads.height,
+        "loads and bias": band_top - loads_y,
         "join tracks": row_y - band_top,
         "switch row": row.height,
         "jog band": band,

@@ -63,6 +63,15 @@ def cut_row(cell, name, x0, x1, centre, size=None, space=None):
     return len(lefts)
 
 
+def cut_column(cell, name, x, y0, y1):
+    """Centre as many cuts as fit between y0 and y1 on the vertical line x, returning their count."""
+    size, space = R[CUT_RULE.get(name, name) + ".size"], R[CUT_RULE.get(name, name) + ".space"]
+    lows = cut_positions(y0, y1, size, space)
+    for low in lows:
+        rect(cell, name, x - size // 2, low, x + size // 2, low + size)
+    return len(lows)
+
+
 def cut_positions(start, stop, size, space):
     """Centre as many cuts as fit between start and stop, returning their lower edges."""
     count = (stop - start - size) // (size + space) + 1

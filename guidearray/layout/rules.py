@@ -91,6 +91,7 @@ RULES = {
     "met2.enclose_via2_end": 85,  # via2.5
     "met3.width": 300,           # m3.1
     "met3.space": 300,           # m3.2
+    "met3.space_wide": 400,      # m3.3cd, to met3 wider than 3 um
     "met3.enclose_via2": 65,     # m3.4
     "met3.area": 240000,         # m3.6, nm2
     "via3.size": 200,            # via3.1

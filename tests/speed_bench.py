@@ -1,4 +1,4 @@
-"""Time of static bench runs on one core"""
+"""Time of bench runs on one core"""
 
 import argparse
 import os
@@ -12,7 +12,8 @@ OUT = ROOT / "build" / "speed"
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Time a stated number of static bench runs, one after another.")
+    parser = argparse.ArgumentParser(description="Time a stated number of runs of a deck bench, one after another.")
+    parser.add_argument("--bench", default="static", help="bench of signoff/dac6.toml (default: %(default)s)")
     parser.add_argument("--runs", type=int, default=3, help="runs to time, at least 1 (default: %(default)s)")
     parser.add_argument("--corner", default="tt", help="corner of the specification (default: %(default)s)")
     args = parser.parse_args()
@@ -20,17 +21,17 @@ def main():
         parser.error("--runs must be at least 1")
 
     # one run prepared by signoff, which the timed runs repeat
-    print(f"speed: preparing the static deck at {args.corner}", flush=True)
-    prepared = OUT / args.corner
-    subprocess.run(["signoff", "sim", "signoff/dac6.toml", "static", "--corner", args.corner, "--samples", "0",
+    print(f"speed: preparing the {args.bench} deck at {args.corner}", flush=True)
+    prepared = OUT / args.bench / args.corner
+    subprocess.run(["signoff", "sim", "signoff/dac6.toml", args.bench, "--corner", args.corner, "--samples", "0",
                     "--out", str(prepared)], cwd=ROOT, check=True, stdout=subprocess.DEVNULL)
-    template = prepared / "spec" / "static" / args.corner
+    template = prepared / "spec" / args.bench / args.corner
     init = (prepared / "spice" / ".spiceinit").read_text()
 
     # the timed runs, each in its own folder with one thread
     times = []
     for index in range(args.runs):
-        folder = OUT / f"{args.corner}_run{index}"
+        folder = OUT / args.bench / f"{args.corner}_run{index}"
         if folder.exists():
             shutil.rmtree(folder)
         shutil.copytree(template, folder)
@@ -42,7 +43,7 @@ def main():
                            env=environment, check=True)
         times.append(time.monotonic() - start)
         print(f"speed: run {index + 1} of {args.runs} took {times[-1]:.1f} s", flush=True)
-    print(f"speed: {args.runs} static runs at {args.corner} took {sum(times):.1f} s, "
+    print(f"speed: {args.runs} {args.bench} runs at {args.corner} took {sum(times):.1f} s, "
           f"{min(times):.1f} to {max(times):.1f} s a run")
 
 

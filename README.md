@@ -116,7 +116,7 @@ The cascode bias is made on chip (Cascode bias of dac6). The bench `bias` reads 
 
 The bench `static` sweeps all 64 codes of the extracted core in one DC sweep of a code source. Each drive `D<u>` is a behavioural source that rises as the code passes the rank of unit u in the placement's `sequence`, vdd / (1 + exp(-60 (code - rank - 0.5))), which is 0 or vdd to better than 1e-10 at every integer code. `guidearray drives` types these sources out from the placement file into `build/benches/static_drives.spice`, which signoff includes in every simulation and compares with the committed copy `benches/static_drives.spice` (taken in by `make accept-benches`). `LOADP` and `LOADN` are held at `VDD` through zero-volt sources, so the bench reads both load currents, and `IREF` is 10 uA. The deck writes the transfer curve, and `guidearray linearity` prints the figures.
 
-Signoff reads the kit in ngspice's HSPICE compatibility mode (`ngbehavior=hsa`), in which a DC sweep solves every point from the starting guess, and from there each code of the core needed gmin stepping. The deck therefore unsets `ngbehavior` once the netlist is read and reads an empty command file, on which ngspice sets its compatibility flags again from `ngbehavior`, so that the sweep starts each code from the code before. One run takes 5.2 to 5.7 s on one core (`tests/speed_static.py`), under the 12 s the plan allows, where it took 22.6 to 29.3 s before (Static linearity of dac6_core, section Run time).
+Signoff reads the kit in ngspice's HSPICE compatibility mode (`ngbehavior=hsa`), in which a DC sweep solves every point from the starting guess, and from there each code of the core needed gmin stepping. The deck therefore unsets `ngbehavior` once the netlist is read and reads an empty command file, on which ngspice sets its compatibility flags again from `ngbehavior`, so that the sweep starts each code from the code before. One run takes 5.2 to 5.7 s on one core (`tests/speed_bench.py`), under the 12 s the plan allows, where it took 22.6 to 29.3 s before (Static linearity of dac6_core, section Run time).
 
 | Figure | Meaning |
 |---|---|
@@ -207,4 +207,4 @@ CI runs `.ci/run`, which installs into a fresh virtual environment, runs `make t
 | `signoff/` | `dac6.toml`, the locked `dac6.limits.toml` and `pending` |
 | `spec/` | the locked stress gradient |
 | `doc/` | the sizing report, the reports of the two arrays and of the core (with the comparison of the core's two extractions, `dac6_core_extractions.json`, which `tests/compare_extractions.py` writes), the layout study, the results of `unit_slice`, the switch row and the loads, the cascode bias, the static linearity of the core and the design review table |
-| `tests/` | tests, with `cases/`, `fixtures/` and `faults/` (the planted faults `centroid_swap`, `rotation_drop`, `unit_l_cut`, `guard_ring_removed` and `drive_swap`), the study of the cascode bias sizes, `bias_study.py`, the comparison of the core's two extractions, `compare_extractions.py`, and the timing of static runs, `speed_static.py` |
+| `tests/` | tests, with `cases/`, `fixtures/` and `faults/` (the planted faults `centroid_swap`, `rotation_drop`, `unit_l_cut`, `guard_ring_removed` and `drive_swap`), the study of the cascode bias sizes, `bias_study.py`, the comparison of the core's two extractions, `compare_extractions.py`, and the timing of bench runs, `speed_bench.py` |

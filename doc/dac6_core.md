@@ -2,7 +2,7 @@
 
 # Core dac6_core
 
-`dac6_core` stacks the hex unit array with its channel, the switch row, and the bias and the two loads across the array's width, so the core is as wide as the array, 86.04 um, and 197.78 um tall, 17,017 um2 against the limit of 20,000 um2 and the floorplan estimate of about 17,100 um2. Every band spans the core's width.
+`dac6_core` stacks the hex unit array with its channel, the switch row, and the bias and the two loads across the array's width, so the core is as wide as the array, 86.04 um, and 207.35 um tall, 17,841 um2 against the limit of 20,000 um2 and the floorplan estimate of about 17,100 um2. Every band spans the core's width.
 
 | Band, from the top | Height (um) | Area (um2) |
 |---|---|---|
@@ -10,10 +10,10 @@
 | channel, 63 met3 trunks and the unit pins | 44.40 | 3,820 |
 | jog band, 2 met3 tracks | 2.42 | 208 |
 | switch row, 63 switch cells in 7 rows of 9 | 31.98 | 2,751 |
-| tracks joining the switch row to the bias | 3.10 | 267 |
-| bias and the load pair | 31.49 | 2,709 |
+| tracks joining the switch row to the bias | 3.55 | 305 |
+| bias and the load pair | 40.62 | 3,495 |
 | OUTN line along the bottom edge | 2.10 | 181 |
-| core | 197.78 | 17,017 |
+| core | 207.35 | 17,841 |
 
 Inside the bands the blocks leave room unused.
 
@@ -22,13 +22,13 @@ Inside the bands the blocks leave room unused.
 | array with dummy and guard rings | 86.04 | 82.29 | 7,080 |
 | switch row | 79.60 | 31.98 | 2,545 |
 | load pair with its guard ring | 27.21 | 31.49 | 857 |
-| bias with its guard ring | 44.02 | 11.52 | 507 |
+| bias with its guard ring | 57.60 | 40.62 | 2,340 |
 
 ## Levers
 
 Each trunk of the channel takes one met3 pitch of its height, 58.5 um2 across the core. Every unit's segments lie on both sides of the centroid, so every trunk crosses the middle of the channel and no two trunks can share a track. A channel with half the trunks (two trunk metals, for example) would save about 1,814 um2.
 
-The drain tracks set the array's pitch (5060 nm against a segment cell of 2500 nm). With the drains above the centroid led to a second channel over the array, the busiest column would need 8 tracks and a pitch of 2760 nm, and the array with its side tracks would be about 66.3 by 44.4 um. The second channel needs a trunk for every unit too, so the core would come to about 16,787 um2, a saving of about 230 um2. That routing is not drawn.
+The drain tracks set the array's pitch (5060 nm against a segment cell of 2500 nm). With the drains above the centroid led to a second channel over the array, the busiest column would need 8 tracks and a pitch of 2760 nm, and the array with its side tracks would be about 66.3 by 44.4 um. The second channel needs a trunk for every unit too, so the core would come to about 17,574 um2, a saving of about 267 um2. That routing is not drawn.
 
 ## Extraction
 

@@ -51,7 +51,7 @@ Every crossing meets the full-scale row and both margins. The switch goes into t
 
 ## Run time
 
-One static run takes 5.2 to 5.7 s on one core (`tests/speed_static.py --runs 3` at tt, commit b7f3db6), under the 12 s of the plan. About 1.3 s of it is the kit's model expansion, and most of the rest is the first code.
+One static run takes 5.2 to 5.7 s on one core (`tests/speed_static.py --runs 3` at tt on commit b7f3db6, a script now named `tests/speed_bench.py`), under the 12 s of the plan. About 1.3 s of it is the kit's model expansion, and most of the rest is the first code.
 
 The run used to take 22.6 to 29.3 s (the same script on commit 895feda), because every one of the 64 codes converged by dynamic gmin stepping, in about 100 iterations. The cause is the simulator's mode, not the core. Signoff reads the kit in ngspice's HSPICE compatibility mode (`set ngbehavior=hsa` in the run's `.spiceinit`), and in that mode the DC sweep of ngspice 45 solves every point as a new operating point from its starting guess instead of from the point before. From the starting guess the direct Newton iteration fails on the core at most codes. The compatibility flags are set again from `ngbehavior` whenever ngspice reads a file, so the deck unsets `ngbehavior` once the netlist is in and reads an empty command file that it writes itself. The sweep then starts each code from the code before: only the first code still takes gmin stepping, and the other 63 take about 5 iterations each. The netlist is read, and the kit's models evaluated, in the compatibility mode as before.
 
