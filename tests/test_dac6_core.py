@@ -146,3 +146,113 @@ def test_garbled_extraction_comparison_fails(tmp_path):
 def test_extraction_comparison_with_a_bad_figure_fails(tmp_path, key, value):
     with pytest.raises(LayoutError, match=key):
         dac6_core.extraction_section(write_extractions(tmp_path, **{key: value}))
+
+
+def net_shapes(layout, top, metals):
+    """Flatten a copy of the core and return a function giving the shapes of a port's net on a metal."""
+    copy = layout.dup()
+    flat = copy.cell(top.name)
+    flat.flatten(True)
+    cuts = {"via": ("met1", "met2"), "via2": ("met2", "met3"), "via3": ("met3", "met4")}
+    l2n = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(copy, flat, []))
+    layers = {name: l2n.make_layer(copy.layer(*LAYERS[name]), name) for name in metals + tuple(cuts)}
+    for name in metals:
+        l2n.connect(layers[name])
+    for cut, (below, above) in cuts.items():
+        l2n.connect(layers[below], layers[cut])
+        l2n.connect(layers[cut], layers[above])
+    l2n.extract_netlist()
+    labelled = {}
+    for metal in metals:
+        for shape in flat.shapes(copy.layer(*LAYERS[metal + ".label"])).each():
+            if shape.is_text():
+                labelled.setdefault(shape.text.string, (metal, shape.text.position()))
+
+    def shapes(port, metal):
+        where, point = labelled[port]
+        net = l2n.probe_net(layers[where], kdb.Point(point.x, point.y))
+        assert net is not None, f"no net under the label {port}"
+        return l2n.shapes_of_net(net, layers[metal], True)
+
+    def probe(metal, point):
+        net = l2n.probe_net(layers[metal], point)
+        return None if net is None else net.cluster_id
+
+    return shapes, probe, layers, l2n
+
+
+def test_drives_cross_iref_and_vcas_only_under_the_vss_plate(drawn):
+    core, layout, top = drawn
+    shapes, _, _, _ = net_shapes(layout, top, ("met1", "met2", "met3", "met4"))
+    drives = kdb.Region()
+    for unit in range(core.units):
+        drives += shapes(f"D{unit}", "met4")
+    iref_met2 = shapes("IREF", "met2")
+    plate = shapes("VSS", "met3")
+
+    # IREF never lies under a drive on met3, and on met2 only under the VSS plate
+    crossed = drives & shapes("IREF", "met3")
+    bare = (drives & iref_met2) - plate
+    print(f"drives over IREF on met3: {crossed.area()} nm2; IREF met2 under drives and not under VSS: {bare.area()} nm2")
+    assert drives.area() > 0 and iref_met2.area() > 0
+    assert crossed.is_empty() and bare.is_empty()
+
+
+def test_vcas_under_the_drives_only_at_the_switch_cells_gate_pads(drawn):
+    core, layout, top = drawn
+    shapes, probe, layers, l2n = net_shapes(layout, top, ("met1", "met2", "met3", "met4"))
+    drives = kdb.Region()
+    for unit in range(core.units):
+        drives += shapes(f"D{unit}", "met4")
+    metal, point = core.figures["probes"]["VCAS"]
+    net = l2n.probe_net(layers[metal], point)
+    vcas = {name: l2n.shapes_of_net(net, layers[name], True) for name in ("met2", "met3")}
+    plate = shapes("VSS", "met3")
+
+    # VCAS never lies under a drive on met3, and on met2 outside the VSS plate only at the gate pads
+    crossed = drives & vcas["met3"]
+    bare = (drives & vcas["met2"]) - plate
+    row = core.figures["row_box"]
+    pads = core.units * 220000
+    print(f"drives over VCAS on met3: {crossed.area()} nm2; VCAS met2 under drives and not under VSS: "
+          f"{bare.area() / 1e6:.2f} um2 in {bare.merged().count()} pieces, at most {pads / 1e6:.1f} um2")
+    assert vcas["met2"].area() > 0 and crossed.is_empty()
+    assert bare.inside(kdb.Region(row)).area() == bare.area() and bare.area() <= pads
+
+
+def write_kick(tmp_path, option=None, **changes):
+    record = {"about": "Figures of test runs.", "options": [{
+        "layout": "a layout", "run": "run 1", "drive_iref_ff": 5.95, "drive_vcas_ff": 20.89,
+        "iref_decap_um2": 138.6, "vcas_decap_um2": 131.4, "kick_lsb": {"tt": 1.036, "ss": 0.793, "ff": 1.321},
+        "iref_kick_mv": {"tt": 3.81, "ss": 3.63, "ff": 3.94}, "vcas_kick_mv": {"tt": 23.66, "ss": 21.8, "ff": 25.07},
+        **(option or {})}], **changes}
+    path = tmp_path / "kick.json"
+    path.write_text(json.dumps(record))
+    return path
+
+
+def test_kick_section_by_hand(tmp_path):
+    text = "\n".join(dac6_core.kick_section(write_kick(tmp_path)))
+    print(text)
+    assert "| a layout | 5.95 | 20.89 | 139 and 131 | 1.036, 0.793, 1.321 | run 1 |" in text
+    assert "Figures of test runs." in text
+
+
+def test_kick_section_of_the_committed_record_reads():
+    assert dac6_core.kick_section()[0] == "## Bias nets"
+
+
+@pytest.mark.parametrize("option, changes, match", [
+    ({"kick_lsb": {"tt": 1.0, "ss": 0.8}}, {}, "ff is missing"),
+    ({"drive_vcas_ff": -1.0}, {}, "drive_vcas_ff"),
+    ({"layout": 3}, {}, "layout"),
+    (None, {"options": []}, "at least 1"),
+])
+def test_kick_record_with_a_bad_entry_fails(tmp_path, option, changes, match):
+    with pytest.raises(LayoutError, match=match):
+        dac6_core.kick_section(write_kick(tmp_path, option, **changes))
+
+
+def test_missing_kick_record_fails(tmp_path):
+    with pytest.raises(LayoutError, match="no such record"):
+        dac6_core.kick_section(tmp_path / "none.json")

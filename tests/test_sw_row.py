@@ -295,3 +295,32 @@ def test_drawn_buses_with_a_narrower_trunk_fail(monkeypatch):
 def test_drawn_unit_lines_are_met4_tracks_of_the_stated_width():
     _, block = drawn(SHUFFLED)
     assert {block.pins[f"U{unit}"][1].width() for unit in range(UNITS)} == {TRACK}
+
+
+def test_drives_never_pass_over_vcas_on_met3():
+    layout, block = drawn(SHUFFLED)
+    pins = dict(block.pins)
+    top = block.cell
+    top.flatten(True)
+    l2n = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(layout, top, []))
+    layers = {name: l2n.make_layer(layout.layer(*LAYERS[name]), name) for name in METALS + tuple(CUTS)}
+    for name in METALS:
+        l2n.connect(layers[name])
+    for cut, (below, above) in CUTS.items():
+        l2n.connect(layers[below], layers[cut])
+        l2n.connect(layers[cut], layers[above])
+    l2n.extract_netlist()
+
+    def shapes(port, metal):
+        net = l2n.probe_net(layers[pins[port][0]], pins[port][1].center())
+        return l2n.shapes_of_net(net, layers[metal], True)
+
+    vcas = shapes("VCAS", "met3")
+    drives = kdb.Region()
+    for unit in range(UNITS):
+        drives += shapes(f"D{unit}", "met4")
+    crossed = drives & vcas
+    print(f"VCAS on met3: {vcas.merged().count()} pieces, {vcas.area() / 1e6:.1f} um2; "
+          f"drives on met4: {drives.area() / 1e6:.1f} um2; overlap {crossed.area()} nm2")
+    assert vcas.area() > 0 and drives.area() > 0
+    assert crossed.is_empty()

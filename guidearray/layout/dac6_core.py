@@ -51,6 +51,7 @@ BLOCKS = ("cs_array_hex", "sw_row", "dac6_bias", "dac6_loads")
 
 # the static sweep of the core on its two extractions, written by tests/compare_extractions.py
 EXTRACTIONS = Path(__file__).resolve().parent.parent.parent / "doc" / "dac6_core_extractions.json"
+KICK = Path(__file__).resolve().parent.parent.parent / "doc" / "dac6_core_kick.json"
 EXTRACTION_KEYS = ("commit", "c_full_scale_ua", "c_peak_inl_lsb", "rc_full_scale_ua", "rc_peak_inl_lsb",
                    "largest_inl_difference_lsb")
 
@@ -79,6 +80,43 @@ def extraction_section(path=EXTRACTIONS):
         "`doc/dac6_core_extractions.json`. It is rerun whenever the core's wiring changes.",
         "",
     ]
+
+
+def kick_section(path=KICK):
+    """The section of the core's page on the bias nets, with the kick bench's figures on each layout tried."""
+    top = fields.read(path, LayoutError, "kick figures of the layouts tried",
+                      missing="no such record of the kick figures of the layouts tried")
+    lines = [
+        "## Bias nets",
+        "",
+        "The drives run on met4 from the bottom edge to the switch row, over the bias and the tracks that join it "
+        "to the array and the switch row. IREF and VCAS therefore run on met2 in those tracks, and a met3 plate on "
+        "VSS covers them and the whole bias block, so the drives couple into the plate. The decoupling fills the "
+        "width beside the loads in two rows with a p tap between them.",
+        "",
+        "| Layout | Drives to IREF (fF) | Drives to VCAS (fF) | Decoupling of IREF and VCAS (um2 of gate) | "
+        "Kick at tt, ss, ff (LSB) | Run |",
+        "|---|---|---|---|---|---|",
+    ]
+    for option in top["options"].items(least=1):
+        kick = option["kick_lsb"]
+        corners = ", ".join(f"{kick[corner].number(low=0):.3f}" for corner in ("tt", "ss", "ff"))
+        lines.append(f"| {option['layout'].text()} | {option['drive_iref_ff'].number(low=0):.2f} | "
+                     f"{option['drive_vcas_ff'].number(low=0):.2f} | {option['iref_decap_um2'].number(low=0):,.0f} and "
+                     f"{option['vcas_decap_um2'].number(low=0):,.0f} | {corners} | {option['run'].text()} |")
+    lines += [
+        "",
+        f"{top['about'].text()} The kick is the largest error of the held outputs' differential current at the "
+        "samples, in LSB of two unit currents, and the goal holds it within 0.05 LSB at tt, ss and ff.",
+        "",
+        "What remains is the drives' coupling into the switch row's VCAS lines. Each row's VCAS line runs on met3 "
+        "under the met4 drive tracks of the rows above it, 13.9 fF in all, and no layer is left between them for a "
+        "shield. With those capacitors taken out of the extraction of commit bab2ecf, the kick at ff falls from "
+        "0.044 to 0.014 LSB. Leading VCAS to each column of switch cells on met2 from below, clear of the drive "
+        "tracks, would remove it. That routing is not drawn.",
+        "",
+    ]
+    return lines
 
 
 def ports(units):
@@ -180,6 +218,7 @@ class Core:
             "drawn.",
             "",
             *extraction_section(),
+            *kick_section(),
             "## Ports",
             "",
             "| Port | Layer | Where |",
@@ -359,6 +398,8 @@ def draw_core(core, layout):
     }, "width": width, "jog_tracks": count, "row_x": row_x,
         "array": core.array.figures, "row": (row.width, row.height), "loads": (loads.width, loads.height),
         "bias": (bias.width, bias.height),
-        "drives": sorted(drives)}
+        "drives": sorted(drives),
+        "probes": {"VCAS": ("met2", bias_pins["VCAS"][1].center())},
+        "row_box": kdb.Box(row_x, row_y, row_x + row.width, row_top)}
     return top
 

@@ -49,6 +49,12 @@ DN_OFFSET = 170
 # The cell ends 0.2 um above the DP track.
 TOP_MARGIN = 200
 
+# VCAS runs on a met2 column from the bottom edge to the top, 0.58 um right of UNIT. In the switch row the
+# columns of stacked cells join, and the column lies midway between the first and second met4 tracks over
+# the cell, so the drives pass beside the column and over VCAS only at the cascode gate's via pad. Midway between the second and third, next to
+# the DP column, the drives and DP together put 1.4 times as much charge on VCAS.
+VCAS_OFFSET = 580
+
 # The VSS tap carries a contact every 2 um rather than a full row. With a full row, the extracted switch
 # row had 32,700 resistors on VSS, which made one operating point of the core take minutes.
 VSS_TAP_STEP = 2000
@@ -154,10 +160,11 @@ def draw_sw_cell(layout, name="sw_cell"):
         via_stack(cell, column, drain_y, "li1", "met2")
         outputs[port] = met2_line(cell, column, drain_y, column, MET2_TRACK // 2)
 
-    # lead the cascode gate downwards on met2
+    # lead the cascode gate across to the VCAS column
     gate_centre = cascode.gate_licons[-1].center()
     via_stack(cell, gate_centre.x, gate_centre.y, "li1", "met2", li_along="x")
-    outputs["VCAS"] = met2_line(cell, gate_centre.x, gate_centre.y, gate_centre.x, MET2_TRACK // 2)
+    vcas_x = unit_x + VCAS_OFFSET
+    met2_line(cell, gate_centre.x, gate_centre.y, vcas_x, gate_centre.y)
 
     # lead the driver input D from the shared gate of N1 and P1 out to the left
     d_x = n1.diff.left - D_OFFSET
@@ -196,9 +203,10 @@ def draw_sw_cell(layout, name="sw_cell"):
         met2_line(cell, column, line_y, target.x, line_y)
         met2_line(cell, target.x, line_y, target.x, target.y)
 
-    # lead UNIT out at the top
+    # lead UNIT out at the top, and run the VCAS column from edge to edge
     height = dp_y + MET2_TRACK // 2 + TOP_MARGIN
     outputs["UNIT"] = met2_line(cell, unit_x, track_unit, unit_x, height - MET2_TRACK // 2)
+    outputs["VCAS"] = rect(cell, "met2", vcas_x - MET2_TRACK // 2, 0, vcas_x + MET2_TRACK // 2, height)
     outputs["VSS"] = vss
     outputs["VDD"] = vdd
     return SwitchCell(cell, right, height, outputs)

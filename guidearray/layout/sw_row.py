@@ -37,6 +37,11 @@ TRACK = 400
 # serves one cell of the column, as its U line above the cell and its D line below it.
 TRACK_PITCH = 1160
 
+# VCAS reaches the cells through their met2 columns, which join down each column of cells, and a met3
+# line over the top row only. No drive track crosses the top row, so no drive passes over VCAS on met3.
+# The tracks keep this far beside the columns.
+VCAS_CLEARANCE = 200
+
 # Heights in the cell of the met3 lines over each row. Each one crosses the met2 pin that it taps, and the
 # VDD line crosses the cell's VDD tap.
 LINE_Y = {"D": 400, "OUTP": 1040, "OUTN": 1680, "VCAS": 2360, "VDD": 3030, "UNIT": 3840}
@@ -201,8 +206,14 @@ def draw_switch_row(layout, order, name="sw_row"):
     if not switch.pins["VDD"].contains(kdb.Point(VDD_X, LINE_Y["VDD"])):
         raise LayoutError(f"the VDD via stack at ({VDD_X}, {LINE_Y['VDD']}) nm misses the switch cell's VDD tap")
 
-    # lay the tracks over each column, clear of the next column's
+    # lay the tracks over each column, clear of the next column's and of the VCAS column
     tracks = [taps["UNIT"] + index * TRACK_PITCH for index in range(ROWS)]
+    column = switch.pins["VCAS"]
+    for track in tracks:
+        gap = max(column.left - (track + TRACK // 2), (track - TRACK // 2) - column.right)
+        if gap < VCAS_CLEARANCE:
+            raise LayoutError(f"the met4 track at {track} nm passes {gap} nm from the switch cell's VCAS column, "
+                              f"closer than {VCAS_CLEARANCE} nm")
     if pitch_x + tracks[0] - tracks[-1] - TRACK < R["met4.space"]:
         raise LayoutError(f"{ROWS} met4 tracks at {TRACK_PITCH} nm do not fit over a switch cell {pitch_x} nm wide")
 
@@ -244,13 +255,14 @@ def draw_switch_row(layout, order, name="sw_row"):
             x = x0 + column * pitch_x
             if column and pitch_x > switch.width:
                 rect(top, "tap", x - pitch_x + switch.width, y, x, y + TAP_WIDTH)
-            for port in ("OUTP", "OUTN", "VCAS"):
+            for port in ("OUTP", "OUTN", "VCAS") if row == ROWS - 1 else ("OUTP", "OUTN"):
                 via2_tap(top, x + taps[port], y + LINE_Y[port])
             met1_to_met3(top, x + VDD_X, y + LINE_Y["VDD"])
 
         # run each row's met3 lines out to their trunks, and join them there
-        ends = {"OUTP": last + taps["OUTP"], "VCAS": last + taps["VCAS"],
-                "OUTN": first + taps["OUTN"], "VDD": first + VDD_X}
+        ends = {"OUTP": last + taps["OUTP"], "OUTN": first + taps["OUTN"], "VDD": first + VDD_X}
+        if row == ROWS - 1:
+            ends["VCAS"] = last + taps["VCAS"]
         for port, end in ends.items():
             left, right = trunks[port]
             line_y = y + LINE_Y[port]

@@ -1,14 +1,14 @@
 # Cascode bias of dac6
 
-The cascode gate voltage `VCAS` is made on chip by `dac6_bias` from a copy of the reference current. Three segments of the array's size, with their gates on the bias net (`IREF`), sink a copy of the 10 uA reference from a pfet mirror, and the mirror's second branch feeds a diode-connected nfet whose gate and drain are `VCAS`. A MOS capacitor of about 1 pF decouples each of `IREF` and `VCAS`. The block sits in its own p+ guard ring below the switch row of `dac6_core`.
+The cascode gate voltage `VCAS` is made on chip by `dac6_bias` from a copy of the reference current. Three segments of the array's size, with their gates on the bias net (`IREF`), sink a copy of the 10 uA reference from a pfet mirror, and the mirror's second branch feeds a diode-connected nfet whose gate and drain are `VCAS`. MOS capacitors of 4.1 pF on `IREF` and 8.7 pF on `VCAS` decouple the two nets, sized with the kick bench (Core dac6_core, section Bias nets). They fill the width beside the loads in two rows with a p tap strip between them, because LU.2 allows no n diffusion 15 um or more from a p tap. A met3 plate on `VSS` covers the block, so the drives that cross it on met4 couple into the plate. The block sits in its own p+ guard ring below the switch row of `dac6_core`.
 
 | Device | Type | W / L (um) | Function |
 |---|---|---|---|
 | `XC1` to `XC3` | `nfet_01v8` | 0.75 / 1.5 | copy of the reference current, gate on `IREF` |
 | `XP1`, `XP2` | `pfet_01v8` | 6 / 1, as interdigitated fingers | mirror from the copy to the diode |
 | `XD` | `nfet_01v8` | 1 / 4 | cascode bias diode, gate and drain on `VCAS` |
-| `XCI1` to `XCI7` | `nfet_01v8` | 4.95 / 4 each | decoupling of `IREF`, 1.006 pF at tt |
-| `XCV1` to `XCV9` | `nfet_01v8` | 3.65 / 4 each | decoupling of `VCAS`, 1.001 pF at tt |
+| `XCI1` to `XCI10` | `nfet_01v8` | 14.2 / 4 each | decoupling of `IREF`, 4.129 pF at tt (`tests/test_bias.py`, commit bab2ecf) |
+| `XCV1` to `XCV13` | `nfet_01v8` | 22 / 4 each | decoupling of `VCAS`, 8.720 pF at tt (the same run) |
 
 ## Choice of the diode
 

@@ -41,6 +41,20 @@ Signoff extracts the core with capacitance only. The static sweep at tt without 
 
 The two differ by at most 0.0026 LSB of INL at any code. `tests/compare_extractions.py` made these figures on commit 2562e4f and wrote them to `doc/dac6_core_extractions.json`. It is rerun whenever the core's wiring changes.
 
+## Bias nets
+
+The drives run on met4 from the bottom edge to the switch row, over the bias and the tracks that join it to the array and the switch row. IREF and VCAS therefore run on met2 in those tracks, and a met3 plate on VSS covers them and the whole bias block, so the drives couple into the plate. The decoupling fills the width beside the loads in two rows with a p tap between them.
+
+| Layout | Drives to IREF (fF) | Drives to VCAS (fF) | Decoupling of IREF and VCAS (um2 of gate) | Kick at tt, ss, ff (LSB) | Run |
+|---|---|---|---|---|---|
+| as drawn before the change, the drives over the bias and the met3 join tracks | 5.95 | 20.89 | 139 and 131 | 1.036, 0.793, 1.321 | the deck run by ngspice on signoff's extraction of commit 0d29fc7 |
+| IREF and VCAS on met2 under the VSS plate, the decoupling grown to fill the old bias band | 0.05 | 13.94 | 568 and 744 | 0.039, 0.028, 0.054 | signoff sim on a working copy between commits 0d29fc7 and bab2ecf, not committed |
+| the same with the VCAS decoupling taller, a p tap between the two rows | 0.12 | 13.94 | 568 and 1,144 | 0.032, 0.023, 0.044 | signoff sim on commit bab2ecf |
+
+The figures come from the kick bench of commit bab2ecf, run once at each corner outside CI, and were copied from the runs' printed rows. The kick is the largest error of the held outputs' differential current at the samples, in LSB of two unit currents, and the goal holds it within 0.05 LSB at tt, ss and ff.
+
+What remains is the drives' coupling into the switch row's VCAS lines. Each row's VCAS line runs on met3 under the met4 drive tracks of the rows above it, 13.9 fF in all, and no layer is left between them for a shield. With those capacitors taken out of the extraction of commit bab2ecf, the kick at ff falls from 0.044 to 0.014 LSB. Leading VCAS to each column of switch cells on met2 from below, clear of the drive tracks, would remove it. That routing is not drawn.
+
 ## Ports
 
 | Port | Layer | Where |

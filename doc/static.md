@@ -22,7 +22,7 @@ The same run, on commit 2562e4f, swept the `c` netlist without `set skywaterpdk`
 
 ## Gradient
 
-The bench `gradient` moves the gates of each unit's three segments by the unit's mean threshold shift under the locked stress gradient and sweeps the codes. It found 192 segments and the 3 of the reference, and left alone the bias block's 3 copy segments and 7 decoupling fingers on `IREF`.
+The bench `gradient` moves the gates of each unit's three segments by the unit's mean threshold shift under the locked stress gradient and sweeps the codes. It found 192 segments and the 3 of the reference, and left alone the bias block's 3 copy segments and 7 decoupling fingers on `IREF` (commit b7f3db6; the block now has 10).
 
 | Corner | Bench (LSB) | Analysis, per unit (LSB) | Analysis, per segment (LSB) |
 |---|---|---|---|

@@ -1,6 +1,6 @@
 # sw_row
 
-`sw_row` is the switch row of the dac6 core. It holds one switch cell (`sw_cell`) for each of the 63 units, the met3 buses that join the cells' outputs, cascode gates and supplies, and one met4 line for each unit's current input `U<u>` and drive `D<u>`. The row takes its `U` inputs on its top edge in a left-to-right order that you give, and `guidearray layout` draws the signed-off cell in the order of the pins of `cs_array_hex` (Unit array cs_array_hex, section Unit pins), so that the core's jogs from the array down to the row stay short. The same module, `guidearray/layout/sw_row.py`, types out `cells/sw_row.spice`, with one `sw_cell` instance for each unit in unit order.
+`sw_row` is the switch row of the dac6 core. It holds one switch cell (`sw_cell`) for each of the 63 units, the met3 buses that join the cells' outputs and supplies, the cascode gates' `VCAS` columns, and one met4 line for each unit's current input `U<u>` and drive `D<u>`. The row takes its `U` inputs on its top edge in a left-to-right order that you give, and `guidearray layout` draws the signed-off cell in the order of the pins of `cs_array_hex` (Unit array cs_array_hex, section Unit pins), so that the core's jogs from the array down to the row stay short. The same module, `guidearray/layout/sw_row.py`, types out `cells/sw_row.spice`, with one `sw_cell` instance for each unit in unit order.
 
 In Python, `draw_switch_row(layout, order)` draws the row and returns its `Block`, and `array_order(placements, w, l)` gives the order of the hex array's pins for a segment of W and L in um. The order must hold every unit from 0 to 62 exactly once, and any other order is refused with the place and the unit that are wrong.
 
@@ -13,13 +13,13 @@ The cells stand in 7 rows of 9, every row the same way up, with each row on top 
 | 0.40 | `D` jog of the cell's unit | the cell's `D` pin, by a via2 |
 | 1.04 | `OUTP` bus | the `OUTP` pin of every cell in the row, by a via2 each |
 | 1.68 | `OUTN` bus | the `OUTN` pins |
-| 2.36 | `VCAS` bus | the `VCAS` pins |
+| 2.36 | `VCAS` bus, in the top row only | the `VCAS` pins of the top row |
 | 3.03 | `VDD` bus | the n-tap of every cell, by a via and via2 stack between the DN and DP columns |
 | 3.84 | `U` jog of the cell's unit | the cell's `UNIT` pin, by a via2 |
 
-The met3 lines are 0.34 um wide. Each column carries seven met4 tracks, 0.4 um wide at a pitch of 1.16 um, the first over the cells' `UNIT` pins. Each track serves one cell of its column. Above that cell it is the unit's `U` line, which runs up to the top edge, and below the cell it is the unit's `D` line, which runs down to the bottom edge. The unit at place k of the order (counting from 0) stands in column k div 7, on track k mod 7, and track 0 serves the top row.
+The met3 lines are 0.34 um wide. Each cell carries `VCAS` on a met2 column from its bottom edge to its top, 0.58 um right of the first track, so the columns of stacked cells join into one line down each column of the row. The top row's `VCAS` bus joins the nine columns. No drive crosses the top row, so no drive passes over `VCAS` on met3, and on met2 a drive passes over it only at the cascode gate's via pad. Each column carries seven met4 tracks, 0.4 um wide at a pitch of 1.16 um, the first over the cells' `UNIT` pins. Each track serves one cell of its column. Above that cell it is the unit's `U` line, which runs up to the top edge, and below the cell it is the unit's `D` line, which runs down to the bottom edge. The unit at place k of the order (counting from 0) stands in column k div 7, on track k mod 7, and track 0 serves the top row.
 
-The trunks stand in the side margins, each 1 um wide on met4: `VSS`, `VCAS` and `OUTP` on the left, `OUTN` and `VDD` on the right. Every row's bus ends in its trunk over two via3 cuts, and every row's `VSS` met1 rail climbs to the `VSS` trunk through one stack of via, via2 and via3.
+The trunks stand in the side margins, each 1 um wide on met4: `VSS`, `VCAS` and `OUTP` on the left, `OUTN` and `VDD` on the right. Every row's bus ends in its trunk over two via3 cuts (for `VCAS` only the top row's), and every row's `VSS` met1 rail climbs to the `VSS` trunk through one stack of via, via2 and via3.
 
 | Figure | Value |
 |---|---|
