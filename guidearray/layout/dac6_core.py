@@ -6,7 +6,7 @@ import klayout.db as kdb
 
 from .. import fields
 from . import jogs
-from .bias import draw_bias
+from .bias import SIZES as BIAS_SIZES, draw_bias
 from .cs_array import CsArray
 from .current import check_cuts, check_width
 from .draw import OVERLAP, cut_column, cut_row, pin, rect
@@ -82,8 +82,11 @@ def extraction_section(path=EXTRACTIONS):
     ]
 
 
-def kick_section(path=KICK):
-    """The section of the core's page on the bias nets, with the kick bench's figures on each layout tried."""
+def kick_section(path=KICK, bias_block=None):
+    """The section of the core's page on the bias nets, with the kick bench's figures on each layout tried.
+
+    bias_block is the drawn bias's (width, height) in nm.
+    """
     top = fields.read(path, LayoutError, "kick figures of the layouts tried",
                       missing="no such record of the kick figures of the layouts tried")
     lines = [
@@ -92,7 +95,10 @@ def kick_section(path=KICK):
         "The drives run on met4 from the bottom edge to the switch row, over the bias and the tracks that join it "
         "to the array and the switch row. IREF and VCAS therefore run on met2 in those tracks, and a met3 plate on "
         "VSS covers them and the whole bias block, so the drives couple into the plate. The decoupling fills the "
-        "width beside the loads in two rows with a p tap between them.",
+        f"width beside the loads in two rows with a p tap between them, {gate_area('decap_iref'):,.0f} um2 of gate "
+        f"on IREF and {gate_area('decap_vcas'):,.0f} um2 on VCAS"
+        + (f", and the bias block with its ring takes {bias_block[0] * bias_block[1] / 1e6:,.0f} um2."
+           if bias_block else "."),
         "",
         "| Layout | Drives to IREF (fF) | Drives to VCAS (fF) | Decoupling of IREF and VCAS (um2 of gate) | "
         "Kick at tt, ss, ff (LSB) | Run |",
@@ -109,14 +115,20 @@ def kick_section(path=KICK):
         f"{top['about'].text()} The kick is the largest error of the held outputs' differential current at the "
         "samples, in LSB of two unit currents, and the goal holds it within 0.05 LSB at tt, ss and ff.",
         "",
-        "What remains is the drives' coupling into the switch row's VCAS lines. Each row's VCAS line runs on met3 "
-        "under the met4 drive tracks of the rows above it, 13.9 fF in all, and no layer is left between them for a "
-        "shield. With those capacitors taken out of the extraction of commit bab2ecf, the kick at ff falls from "
-        "0.044 to 0.014 LSB. Leading VCAS to each column of switch cells on met2 from below, clear of the drive "
-        "tracks, would remove it. That routing is not drawn.",
+        "In the switch row each cell carries VCAS on a met2 column between the first two drive tracks, and "
+        "the columns join over the top row, which no drive crosses. The drives still pass over each cell's "
+        "cascode gate pad and beside the columns, 5.35 fF in all, and the switch gates of each cell put more "
+        "charge on VCAS from DP than from DN. In the extraction of commit 5cbbb2f at ff, taking out the drives' "
+        "capacitors to VCAS brings the kick from 0.031 to 0.019 LSB, and taking out those of DN and DP as well "
+        "brings it to 0.009 LSB.",
         "",
     ]
     return lines
+
+
+def gate_area(device):
+    w, l, fingers = BIAS_SIZES[device]
+    return w * l * fingers
 
 
 def ports(units):
@@ -218,7 +230,7 @@ class Core:
             "drawn.",
             "",
             *extraction_section(),
-            *kick_section(),
+            *kick_section(bias_block=figures["bias"]),
             "## Ports",
             "",
             "| Port | Layer | Where |",
