@@ -39,21 +39,23 @@ Signoff extracts the core with capacitance only. The static sweep at tt without 
 | `rc`, capacitors left out | 607.3 | 0.0025 |
 | `c` | 605.2 | 0.0001 |
 
-The two differ by at most 0.0026 LSB of INL at any code. `tests/compare_extractions.py` made these figures on commit 2562e4f and wrote them to `doc/dac6_core_extractions.json`. It is rerun whenever the core's wiring changes.
+The two differ by at most 0.0025 LSB of INL at any code. `tests/compare_extractions.py` made these figures on commit 5cbbb2f and wrote them to `doc/dac6_core_extractions.json`. It is rerun whenever the core's wiring changes.
 
 ## Bias nets
 
-The drives run on met4 from the bottom edge to the switch row, over the bias and the tracks that join it to the array and the switch row. IREF and VCAS therefore run on met2 in those tracks, and a met3 plate on VSS covers them and the whole bias block, so the drives couple into the plate. The decoupling fills the width beside the loads in two rows with a p tap between them.
+The drives run on met4 from the bottom edge to the switch row, over the bias and the tracks that join it to the array and the switch row. IREF and VCAS therefore run on met2 in those tracks, and a met3 plate on VSS covers them and the whole bias block, so the drives couple into the plate. The decoupling fills the width beside the loads in two rows with a p tap between them, 568 um2 of gate on IREF and 1,144 um2 on VCAS, and the bias block with its ring takes 2,340 um2.
 
 | Layout | Drives to IREF (fF) | Drives to VCAS (fF) | Decoupling of IREF and VCAS (um2 of gate) | Kick at tt, ss, ff (LSB) | Run |
 |---|---|---|---|---|---|
 | as drawn before the change, the drives over the bias and the met3 join tracks | 5.95 | 20.89 | 139 and 131 | 1.036, 0.793, 1.321 | the deck run by ngspice on signoff's extraction of commit 0d29fc7 |
 | IREF and VCAS on met2 under the VSS plate, the decoupling grown to fill the old bias band | 0.05 | 13.94 | 568 and 744 | 0.039, 0.028, 0.054 | signoff sim on a working copy between commits 0d29fc7 and bab2ecf, not committed |
 | the same with the VCAS decoupling taller, a p tap between the two rows | 0.12 | 13.94 | 568 and 1,144 | 0.032, 0.023, 0.044 | signoff sim on commit bab2ecf |
+| the same with VCAS led down each column of switch cells on met2, 1.74 um right of UNIT, and on met3 over the top row only | 0.12 | 5.54 | 568 and 1,144 | 0.029, 0.021, 0.041 | signoff sim on a working copy between commits bab2ecf and 5cbbb2f, not committed |
+| the same with the VCAS column 0.58 um right of UNIT, away from the DP column | 0.12 | 5.35 | 568 and 1,144 | 0.023, 0.017, 0.031 | signoff sim on the layout of commit 5cbbb2f |
 
-The figures come from the kick bench of commit bab2ecf, run once at each corner outside CI, and were copied from the runs' printed rows. The kick is the largest error of the held outputs' differential current at the samples, in LSB of two unit currents, and the goal holds it within 0.05 LSB at tt, ss and ff.
+The figures come from the kick bench of commit bab2ecf (later commits changed only its comments), run once at each corner outside CI, and were copied from the runs' printed rows. The kick is the largest error of the held outputs' differential current at the samples, in LSB of two unit currents, and the goal holds it within 0.05 LSB at tt, ss and ff.
 
-What remains is the drives' coupling into the switch row's VCAS lines. Each row's VCAS line runs on met3 under the met4 drive tracks of the rows above it, 13.9 fF in all, and no layer is left between them for a shield. With those capacitors taken out of the extraction of commit bab2ecf, the kick at ff falls from 0.044 to 0.014 LSB. Leading VCAS to each column of switch cells on met2 from below, clear of the drive tracks, would remove it. That routing is not drawn.
+In the switch row each cell carries VCAS on a met2 column between the first two drive tracks, and the columns join over the top row, which no drive crosses. The drives still pass over each cell's cascode gate pad and beside the columns, 5.35 fF in all, and the switch gates of each cell put more charge on VCAS from DP than from DN. In the extraction of commit 5cbbb2f at ff, taking out the drives' capacitors to VCAS brings the kick from 0.031 to 0.019 LSB, and taking out those of DN and DP as well brings it to 0.009 LSB.
 
 ## Ports
 
