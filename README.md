@@ -142,7 +142,7 @@ The bench `kick` measures how far the switching of the drives disturbs the two b
 | `vcas_kick_mv` | largest departure of `VCAS` at the samples, in mV |
 | `kick_lsb` | largest error of the differential current of the held outputs, in LSB of two unit currents |
 
-The three figures are the stretch rows `iref_kick`, `vcas_kick` and `bias_kick`, and a goal holds `bias_kick` within 0.05 LSB. The worst sample is the one after the step from 0 to 63 at every corner. On the layout of commit 5cbbb2f (`signoff sim signoff/dac6.toml kick --samples 0` at each corner) the kick is 0.023, 0.017 and 0.031 LSB at tt, ss and ff, against 1.036, 0.793 and 1.321 LSB on the core of commit 0d29fc7. Core dac6_core, section Bias nets, gives the layouts tried.
+The three figures are the stretch rows `iref_kick`, `vcas_kick` and `bias_kick`, and a goal holds `bias_kick` within 0.05 LSB. The worst sample is the one after the step from 0 to 63 at every corner. On the layout of commit 5cbbb2f (`signoff sim signoff/dac6.toml kick --samples 0` at each corner) the kick is 0.023, 0.017 and 0.031 LSB at tt, ss and ff, against 1.036, 0.793 and 1.321 LSB on the core of commit 0d29fc7. At the crossings ss at -40 C and ff at 125 C and 1.62 V (`--at temp=-40`, and `--at temp=125 --at vdd=1.62`, on commit a44a824) it is 0.025 and 0.018 LSB. Core dac6_core, section Bias nets, gives the layouts tried.
 
 The transient uses Gear integration. Under the trapezoidal rule the held outputs' currents ring from point to point. On the core of commit 0d29fc7 the sample after the step from 0 to 63 read 1.08 and 1.16 LSB at largest steps of 20 and 100 ps with `reltol` at 1e-5, and 0.90 LSB at 20 ps with the default `reltol`. With Gear it read 1.0355 to 1.0356 LSB in four runs at largest steps of 20 and 100 ps and `reltol` from 1e-3 to 1e-5. One run takes 12.9 to 17.5 s on one core (`tests/speed_bench.py --bench kick --runs 3` at tt on commit bab2ecf), under the minute allowed.
 
