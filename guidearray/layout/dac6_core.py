@@ -93,7 +93,8 @@ def kick_section(path=KICK, bias_block=None):
         "## Bias nets",
         "",
         "The drives run on met4 from the bottom edge to the switch row, over the bias and the tracks that join it "
-        "to the array and the switch row. IREF and VCAS therefore run on met2 in those tracks, and a met3 plate on "
+        "to the array and the switch row. They cannot go round the bias, because the decoder below the core feeds "
+        "them straight up across nearly its whole width. IREF and VCAS therefore run on met2 in those tracks, and a met3 plate on "
         "VSS covers them and the whole bias block, so the drives couple into the plate. The decoupling fills the "
         f"width beside the loads in two rows with a p tap between them, {gate_area('decap_iref'):,.0f} um2 of gate "
         f"on IREF and {gate_area('decap_vcas'):,.0f} um2 on VCAS"

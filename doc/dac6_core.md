@@ -43,7 +43,7 @@ The two differ by at most 0.0025 LSB of INL at any code. `tests/compare_extracti
 
 ## Bias nets
 
-The drives run on met4 from the bottom edge to the switch row, over the bias and the tracks that join it to the array and the switch row. IREF and VCAS therefore run on met2 in those tracks, and a met3 plate on VSS covers them and the whole bias block, so the drives couple into the plate. The decoupling fills the width beside the loads in two rows with a p tap between them, 568 um2 of gate on IREF and 1,144 um2 on VCAS, and the bias block with its ring takes 2,340 um2.
+The drives run on met4 from the bottom edge to the switch row, over the bias and the tracks that join it to the array and the switch row. They cannot go round the bias, because the decoder below the core feeds them straight up across nearly its whole width. IREF and VCAS therefore run on met2 in those tracks, and a met3 plate on VSS covers them and the whole bias block, so the drives couple into the plate. The decoupling fills the width beside the loads in two rows with a p tap between them, 568 um2 of gate on IREF and 1,144 um2 on VCAS, and the bias block with its ring takes 2,340 um2.
 
 | Layout | Drives to IREF (fF) | Drives to VCAS (fF) | Decoupling of IREF and VCAS (um2 of gate) | Kick at tt, ss, ff (LSB) | Run |
 |---|---|---|---|---|---|
