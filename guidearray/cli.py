@@ -485,7 +485,8 @@ def parser():
     drive.add_argument("--out", default="build/benches/static_drives.spice",
                        help="SPICE file of the subcircuit static_drives (default: %(default)s)")
     drive.add_argument("--edge-ps", type=float, metavar="PS",
-                       help="write the subcircuit edged_drives instead, each drive with a 10 to 90 %% edge of PS")
+                       help="write the subcircuit edged_drives instead, each drive with a 10 to 90 %% edge of PS ps, "
+                            "from 10 to 2000 (default: none, the static drives)")
     drive.set_defaults(run=drives_command)
 
     caps = commands.add_parser("wirecap", help="wiring capacitance of the unit nets of an extracted netlist")

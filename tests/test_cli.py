@@ -85,7 +85,7 @@ def subcommands():
     return action.choices
 
 
-@pytest.mark.parametrize("name", ["layout", "mismatch", "size", "place", "gradient", "prove"])
+@pytest.mark.parametrize("name", ["layout", "mismatch", "size", "place", "gradient", "prove", "drives", "kick"])
 def test_help_gives_every_default(name):
     command = subcommands()[name]
     missing = []
