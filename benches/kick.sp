@@ -35,9 +35,10 @@ VON HOLDN 0 0
 VPERIOD period 0 {period}
 
 * The differential current at the samples is a small difference of the two held outputs' currents. Under
-* the trapezoidal rule it rings from point to point, and a sample moved by up to 0.26 LSB with the largest
-* step and reltol, even at 1e-5. With Gear's method the samples agreed within 0.001 LSB at largest steps of
-* 20 and 100 ps and reltol from 1e-3 to 1e-5.
+* the trapezoidal rule it rings from point to point. In trial runs a sample moved by up to 0.17 LSB with
+* reltol at 1e-5 and the largest step from 20 to 500 ps, and by 0.26 LSB at reltol 3e-5. With Gear's
+* method the samples of four runs agreed within 0.001 LSB, at largest steps of 20 and 100 ps and reltol
+* from 1e-3 to 1e-5.
 .option method=gear reltol=1e-4
 
 .control

@@ -231,14 +231,19 @@ def margins_command(args):
         raise CommandError(str(error)) from None
 
 
+def run_files(given, need):
+    """Paths of a bench's outputs, from pairs of the path given (or None) and its name in signoff's run folder."""
+    folder = os.environ.get("SIGNOFF_DIR")
+    if any(path is None for path, _ in given) and not folder:
+        raise CommandError(f"{need}, or run under signoff with SIGNOFF_DIR set")
+    return [Path(path) if path else Path(folder) / name for path, name in given]
+
+
 def linearity_command(args):
     from . import linearity
 
-    folder = os.environ.get("SIGNOFF_DIR")
-    if (args.curve is None or args.log is None) and not folder:
-        raise CommandError("give the transfer curve and the bench log, or run under signoff with SIGNOFF_DIR set")
-    curve = Path(args.curve) if args.curve else Path(folder) / "static.dat"
-    log = Path(args.log) if args.log else Path(folder) / "run.log"
+    curve, log = run_files([(args.curve, "static.dat"), (args.log, "run.log")],
+                           "give the transfer curve and the bench log")
     try:
         inl_limit, dnl_limit = linearity.read_limits(log)
         print(linearity.report(linearity.figures(linearity.read_curve(curve), inl_limit, dnl_limit)))
@@ -249,11 +254,7 @@ def linearity_command(args):
 def kick_command(args):
     from . import kick
 
-    folder = os.environ.get("SIGNOFF_DIR")
-    if (args.dc is None or args.samples is None) and not folder:
-        raise CommandError("give --dc and --samples, or run under signoff with SIGNOFF_DIR set")
-    dc = Path(args.dc) if args.dc else Path(folder) / "kick_dc.dat"
-    samples = Path(args.samples) if args.samples else Path(folder) / "kick_samples.dat"
+    dc, samples = run_files([(args.dc, "kick_dc.dat"), (args.samples, "kick_samples.dat")], "give --dc and --samples")
     try:
         print(kick.report(kick.figures(kick.read_dc(dc), kick.read_samples(samples))))
     except kick.KickError as error:

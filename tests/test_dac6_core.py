@@ -12,6 +12,7 @@ from guidearray.layout.dac6_core import Core, draw_core, ports
 from guidearray.layout.draw import Block
 from guidearray.layout.rules import LAYERS, LayoutError
 from guidearray.layout.segment import pitch as segment_pitch
+from nets import METALS, connectivity, net_shapes
 
 W, L = 0.75, 1.5
 
@@ -148,45 +149,31 @@ def test_extraction_comparison_with_a_bad_figure_fails(tmp_path, key, value):
         dac6_core.extraction_section(write_extractions(tmp_path, **{key: value}))
 
 
-def net_shapes(layout, top, metals):
-    """Flatten a copy of the core and return a function giving the shapes of a port's net on a metal."""
+def core_nets(core, layout, top):
+    """Nets of a flat copy of the core: a function giving a labelled port's shapes on a metal, and the
+    region of every drive on met4."""
     copy = layout.dup()
     flat = copy.cell(top.name)
-    flat.flatten(True)
-    cuts = {"via": ("met1", "met2"), "via2": ("met2", "met3"), "via3": ("met3", "met4")}
-    l2n = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(copy, flat, []))
-    layers = {name: l2n.make_layer(copy.layer(*LAYERS[name]), name) for name in metals + tuple(cuts)}
-    for name in metals:
-        l2n.connect(layers[name])
-    for cut, (below, above) in cuts.items():
-        l2n.connect(layers[below], layers[cut])
-        l2n.connect(layers[cut], layers[above])
-    l2n.extract_netlist()
+    l2n, layers = connectivity(copy, flat)
     labelled = {}
-    for metal in metals:
+    for metal in METALS:
         for shape in flat.shapes(copy.layer(*LAYERS[metal + ".label"])).each():
             if shape.is_text():
                 labelled.setdefault(shape.text.string, (metal, shape.text.position()))
 
     def shapes(port, metal):
         where, point = labelled[port]
-        net = l2n.probe_net(layers[where], kdb.Point(point.x, point.y))
-        assert net is not None, f"no net under the label {port}"
-        return l2n.shapes_of_net(net, layers[metal], True)
+        return net_shapes(l2n, layers, where, kdb.Point(point.x, point.y), metal)
 
-    def probe(metal, point):
-        net = l2n.probe_net(layers[metal], point)
-        return None if net is None else net.cluster_id
-
-    return shapes, probe, layers, l2n
-
-
-def test_drives_cross_iref_and_vcas_only_under_the_vss_plate(drawn):
-    core, layout, top = drawn
-    shapes, _, _, _ = net_shapes(layout, top, ("met1", "met2", "met3", "met4"))
     drives = kdb.Region()
     for unit in range(core.units):
         drives += shapes(f"D{unit}", "met4")
+    return shapes, drives, l2n, layers
+
+
+def test_drives_cross_iref_only_under_the_vss_plate(drawn):
+    core, layout, top = drawn
+    shapes, drives, _, _ = core_nets(core, layout, top)
     iref_met2 = shapes("IREF", "met2")
     plate = shapes("VSS", "met3")
 
@@ -200,13 +187,9 @@ def test_drives_cross_iref_and_vcas_only_under_the_vss_plate(drawn):
 
 def test_vcas_under_the_drives_only_at_the_switch_cells_gate_pads(drawn):
     core, layout, top = drawn
-    shapes, probe, layers, l2n = net_shapes(layout, top, ("met1", "met2", "met3", "met4"))
-    drives = kdb.Region()
-    for unit in range(core.units):
-        drives += shapes(f"D{unit}", "met4")
+    shapes, drives, l2n, layers = core_nets(core, layout, top)
     metal, point = core.figures["probes"]["VCAS"]
-    net = l2n.probe_net(layers[metal], point)
-    vcas = {name: l2n.shapes_of_net(net, layers[name], True) for name in ("met2", "met3")}
+    vcas = {name: net_shapes(l2n, layers, metal, point, name) for name in ("met2", "met3")}
     plate = shapes("VSS", "met3")
 
     # VCAS never lies under a drive on met3, and on met2 outside the VSS plate only at the gate pads
@@ -221,7 +204,7 @@ def test_vcas_under_the_drives_only_at_the_switch_cells_gate_pads(drawn):
 
 
 def write_kick(tmp_path, option=None, **changes):
-    record = {"about": "Figures of test runs.", "options": [{
+    record = {"about": "Figures of test runs.", "remaining": "What remains.", "options": [{
         "layout": "a layout", "run": "run 1", "drive_iref_ff": 5.95, "drive_vcas_ff": 20.89,
         "iref_decap_um2": 138.6, "vcas_decap_um2": 131.4, "kick_lsb": {"tt": 1.036, "ss": 0.793, "ff": 1.321},
         "iref_kick_mv": {"tt": 3.81, "ss": 3.63, "ff": 3.94}, "vcas_kick_mv": {"tt": 23.66, "ss": 21.8, "ff": 25.07},
@@ -235,7 +218,7 @@ def test_kick_section_by_hand(tmp_path):
     text = "\n".join(dac6_core.kick_section(write_kick(tmp_path)))
     print(text)
     assert "| a layout | 5.95 | 20.89 | 139 and 131 | 1.036, 0.793, 1.321 | run 1 |" in text
-    assert "Figures of test runs." in text
+    assert "Figures of test runs." in text and "What remains." in text
 
 
 def test_kick_section_of_the_committed_record_reads():
@@ -247,6 +230,7 @@ def test_kick_section_of_the_committed_record_reads():
     ({"drive_vcas_ff": -1.0}, {}, "drive_vcas_ff"),
     ({"layout": 3}, {}, "layout"),
     (None, {"options": []}, "at least 1"),
+    (None, {"remaining": None}, "remaining"),
 ])
 def test_kick_record_with_a_bad_entry_fails(tmp_path, option, changes, match):
     with pytest.raises(LayoutError, match=match):

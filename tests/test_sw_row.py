@@ -16,12 +16,11 @@ from guidearray.layout.current import check_cuts, check_width, derating, least_c
 from guidearray.layout.rules import LAYERS, LayoutError
 from guidearray.layout.segment import pitch as segment_pitch
 from guidearray.layout.sw_cell import draw_sw_cell
+from nets import connectivity, net_shapes
 from guidearray.layout.sw_row import (FULL_SCALE, LINE, PORTS, ROW_CURRENT, TRACK, TRUNK, UNITS, array_order,
                                       bus_figures, check_buses, check_order, draw_switch_row, spice)
 
 ROOT = Path(__file__).resolve().parent.parent
-METALS = ("met1", "met2", "met3", "met4")
-CUTS = {"via": ("met1", "met2"), "via2": ("met2", "met3"), "via3": ("met3", "met4")}
 SHUFFLED = random.Random(7).sample(range(UNITS), UNITS)
 
 
@@ -37,15 +36,7 @@ def switch_pins():
 
 def tracer(layout, top):
     """Flatten the block and return a function that names the net of a metal at a point."""
-    top.flatten(True)
-    l2n = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(layout, top, []))
-    layers = {name: l2n.make_layer(layout.layer(*LAYERS[name]), name) for name in METALS + tuple(CUTS)}
-    for name in METALS:
-        l2n.connect(layers[name])
-    for cut, (below, above) in CUTS.items():
-        l2n.connect(layers[below], layers[cut])
-        l2n.connect(layers[cut], layers[above])
-    l2n.extract_netlist()
+    l2n, layers = connectivity(layout, top)
 
     def net(metal, point):
         found = l2n.probe_net(layers[metal], point)
@@ -299,21 +290,11 @@ def test_drawn_unit_lines_are_met4_tracks_of_the_stated_width():
 
 def test_drives_never_pass_over_vcas_on_met3():
     layout, block = drawn(SHUFFLED)
-    pins = dict(block.pins)
-    top = block.cell
-    top.flatten(True)
-    l2n = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(layout, top, []))
-    layers = {name: l2n.make_layer(layout.layer(*LAYERS[name]), name) for name in METALS + tuple(CUTS)}
-    for name in METALS:
-        l2n.connect(layers[name])
-    for cut, (below, above) in CUTS.items():
-        l2n.connect(layers[below], layers[cut])
-        l2n.connect(layers[cut], layers[above])
-    l2n.extract_netlist()
+    l2n, layers = connectivity(layout, block.cell)
 
     def shapes(port, metal):
-        net = l2n.probe_net(layers[pins[port][0]], pins[port][1].center())
-        return l2n.shapes_of_net(net, layers[metal], True)
+        where, box = block.pins[port]
+        return net_shapes(l2n, layers, where, box.center(), metal)
 
     vcas = shapes("VCAS", "met3")
     drives = kdb.Region()

@@ -117,7 +117,6 @@ def draw_bias(layout, name="dac6_bias"):
     if decap_vcas.diff.bottom - nwell.top < R["nwell.space_ndiff"]:
         raise LayoutError("the VCAS capacitor sits too close to the pfet well (difftap.9)")
 
-    # draw the p tap strip between the two gate bars, across to the guard ring on each side
     middle = (bar_iref + bar_vcas) // 2 - TAP_WIDTH // 2
 
     # draw the guard ring round everything
@@ -127,6 +126,8 @@ def draw_bias(layout, name="dac6_bias"):
                 copy.diff.right + RING_GAP, decap_vcas.diff.right + RING_GAP)
     inner = kdb.Box(EDGE, EDGE, right, decap_vcas.diff.top + RING_GAP)
     outer = draw_guard_ring(cell, inner)
+
+    # draw the p tap strip between the two gate bars, across to the guard ring on each side
     draw_tap_strip(cell, inner.left, middle, inner.right, middle + TAP_WIDTH, "p")
     width, height = outer.right + R["implant.enclose_diff"], outer.top + R["implant.enclose_diff"]
     ring_bottom = inner.bottom - TAP_WIDTH // 2

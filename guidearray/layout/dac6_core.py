@@ -94,8 +94,9 @@ def kick_section(path=KICK, bias_block=None):
         "",
         "The drives run on met4 from the bottom edge to the switch row, over the bias and the tracks that join it "
         "to the array and the switch row. They cannot go round the bias, because the decoder below the core feeds "
-        "them straight up across nearly its whole width. IREF and VCAS therefore run on met2 in those tracks, and a met3 plate on "
-        "VSS covers them and the whole bias block, so the drives couple into the plate. The decoupling fills the "
+        "them straight up across nearly its whole width. IREF and VCAS therefore run on met2 in those tracks, and "
+        "a met3 plate on VSS covers them and the whole bias block, so the drives couple into the plate. The "
+        "decoupling fills the "
         f"width beside the loads in two rows with a p tap between them, {gate_area('decap_iref'):,.0f} um2 of gate "
         f"on IREF and {gate_area('decap_vcas'):,.0f} um2 on VCAS"
         + (f", and the bias block with its ring takes {bias_block[0] * bias_block[1] / 1e6:,.0f} um2."
@@ -116,12 +117,7 @@ def kick_section(path=KICK, bias_block=None):
         f"{top['about'].text()} The kick is the largest error of the held outputs' differential current at the "
         "samples, in LSB of two unit currents, and the goal holds it within 0.05 LSB at tt, ss and ff.",
         "",
-        "In the switch row each cell carries VCAS on a met2 column between the first two drive tracks, and "
-        "the columns join over the top row, which no drive crosses. The drives still pass over each cell's "
-        "cascode gate pad and beside the columns, 5.35 fF in all, and the switch gates of each cell put more "
-        "charge on VCAS from DP than from DN. In the extraction of commit 5cbbb2f at ff, taking out the drives' "
-        "capacitors to VCAS brings the kick from 0.031 to 0.019 LSB, and taking out those of DN and DP as well "
-        "brings it to 0.009 LSB.",
+        top["remaining"].text(),
         "",
     ]
     return lines

@@ -51,8 +51,9 @@ TOP_MARGIN = 200
 
 # VCAS runs on a met2 column from the bottom edge to the top, 0.58 um right of UNIT. In the switch row the
 # columns of stacked cells join, and the column lies midway between the first and second met4 tracks over
-# the cell, so the drives pass beside the column and over VCAS only at the cascode gate's via pad. Midway between the second and third, next to
-# the DP column, the drives and DP together put 1.4 times as much charge on VCAS.
+# the cell, so the drives pass beside the column and over VCAS only at the cascode gate's via pad. Midway
+# between the second and third tracks, next to the DP column, the extracted core had 14.1 fF from the
+# drives and DP less DN into VCAS, against 9.9 fF here.
 VCAS_OFFSET = 580
 
 # The VSS tap carries a contact every 2 um rather than a full row. With a full row, the extracted switch

@@ -208,9 +208,9 @@ def draw_switch_row(layout, order, name="sw_row"):
 
     # lay the tracks over each column, clear of the next column's and of the VCAS column
     tracks = [taps["UNIT"] + index * TRACK_PITCH for index in range(ROWS)]
-    column = switch.pins["VCAS"]
+    vcas_column = switch.pins["VCAS"]
     for track in tracks:
-        gap = max(column.left - (track + TRACK // 2), (track - TRACK // 2) - column.right)
+        gap = max(vcas_column.left - (track + TRACK // 2), (track - TRACK // 2) - vcas_column.right)
         if gap < VCAS_CLEARANCE:
             raise LayoutError(f"the met4 track at {track} nm passes {gap} nm from the switch cell's VCAS column, "
                               f"closer than {VCAS_CLEARANCE} nm")

@@ -140,11 +140,11 @@ The bench `kick` measures how far the switching of the drives disturbs the two b
 |---|---|
 | `iref_kick_mv` | largest departure of `IREF` at the samples, in mV |
 | `vcas_kick_mv` | largest departure of `VCAS` at the samples, in mV |
-| `kick_lsb` | largest error of the differential current of the held outputs, in LSB of two unit currents |
+| `kick_lsb` | largest error of the differential current of the held outputs at the samples, in LSB of two unit currents |
 
 The three figures are the stretch rows `iref_kick`, `vcas_kick` and `bias_kick`, and a goal holds `bias_kick` within 0.05 LSB. The worst sample is the one after the step from 0 to 63 at every corner. On the layout of commit 5cbbb2f (`signoff sim signoff/dac6.toml kick --samples 0` at each corner) the kick is 0.023, 0.017 and 0.031 LSB at tt, ss and ff, against 1.036, 0.793 and 1.321 LSB on the core of commit 0d29fc7. At the crossings ss at -40 C and ff at 125 C and 1.62 V (`--at temp=-40`, and `--at temp=125 --at vdd=1.62`, on commit a44a824) it is 0.025 and 0.018 LSB. Core dac6_core, section Bias nets, gives the layouts tried.
 
-The transient uses Gear integration. Under the trapezoidal rule the held outputs' currents ring from point to point. On the core of commit 0d29fc7 the sample after the step from 0 to 63 read 1.08 and 1.16 LSB at largest steps of 20 and 100 ps with `reltol` at 1e-5, and 0.90 LSB at 20 ps with the default `reltol`. With Gear it read 1.0355 to 1.0356 LSB in four runs at largest steps of 20 and 100 ps and `reltol` from 1e-3 to 1e-5. One run takes 12.9 to 17.5 s on one core (`tests/speed_bench.py --bench kick --runs 3` at tt on commit bab2ecf), under the minute allowed.
+The transient uses Gear integration. Under the trapezoidal rule the held outputs' currents ring from point to point. In trial runs of a four-sample form of the deck on the core of commit 0d29fc7, the sample after the step from 0 to 63 read 1.08 and 1.16 LSB at largest steps of 20 and 100 ps with `reltol` at 1e-5, and 0.90 LSB at 20 ps with the default `reltol`. With Gear it read 1.0355 to 1.0356 LSB in four runs at largest steps of 20 and 100 ps and `reltol` from 1e-3 to 1e-5. One run takes 12.9 to 17.5 s on one core (`tests/speed_bench.py --bench kick --runs 3` at tt on commit bab2ecf), under the minute allowed.
 
 As a hand check at tt on the core of commit 0d29fc7, `IREF` rose by 3.808 mV at the sample after the step to 63, with all 63 units on `OUTP`. A segment there has a gm/ID of 7.81 per volt and a gds/ID of 0.152 per volt (an operating point of one segment at 0.812 V of gate and 0.40 V of drain). One LSB is two unit currents, so `IREF` alone gives 63 / 2 x 7.81 x 3.808 mV = 0.937 LSB. With the 23.66 mV of `VCAS` passed fully to the segment drains it adds 0.113 LSB, 1.050 LSB in all. The bench gives 1.036 LSB, between the two.
 

@@ -53,7 +53,7 @@ The drives run on met4 from the bottom edge to the switch row, over the bias and
 | the same with VCAS led down each column of switch cells on met2, 1.74 um right of UNIT, and on met3 over the top row only | 0.12 | 5.54 | 568 and 1,144 | 0.029, 0.021, 0.041 | signoff sim on a working copy between commits bab2ecf and 5cbbb2f, not committed |
 | the same with the VCAS column 0.58 um right of UNIT, away from the DP column | 0.12 | 5.35 | 568 and 1,144 | 0.023, 0.017, 0.031 | signoff sim on the layout of commit 5cbbb2f |
 
-The figures come from the kick bench of commit bab2ecf (later commits changed only its comments), run once at each corner outside CI, and were copied from the runs' printed rows. The kick is the largest error of the held outputs' differential current at the samples, in LSB of two unit currents, and the goal holds it within 0.05 LSB at tt, ss and ff.
+The figures come from the kick bench of commit bab2ecf (later commits changed only its comments), run once at each corner outside CI, and were copied from the figures each run printed. The kick is the largest error of the held outputs' differential current at the samples, in LSB of two unit currents, and the goal holds it within 0.05 LSB at tt, ss and ff.
 
 In the switch row each cell carries VCAS on a met2 column between the first two drive tracks, and the columns join over the top row, which no drive crosses. The drives still pass over each cell's cascode gate pad and beside the columns, 5.35 fF in all, and the switch gates of each cell put more charge on VCAS from DP than from DN. In the extraction of commit 5cbbb2f at ff, taking out the drives' capacitors to VCAS brings the kick from 0.031 to 0.019 LSB, and taking out those of DN and DP as well brings it to 0.009 LSB.
 
