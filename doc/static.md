@@ -2,17 +2,19 @@
 
 The bench `static` measures the transfer curve of the extracted core over all 64 codes in one DC sweep of a code source. Each drive `D<u>` is a behavioural source that rises as the code passes the rank of unit u in the hex placement's switching sequence, so the units switch on in the order that the decoder will use. `LOADP` and `LOADN` are held at `VDD` through zero-volt sources and `IREF` is 10 uA. `guidearray linearity` takes the endpoint INL and the DNL of V(OUTP) - V(OUTN), with one LSB the mean step, and the full scale as the current of `LOADP` at code 63 less that at code 0.
 
-Unless another run is named, the figures below come from the clean-clone CI run of commit b7f3db6 pinned to 2 cores (`taskset -c 0,1`). An earlier sign-off run, started three minutes before commit d09b4c2 with the bench that solved every code from the starting guess (section Run time), gave the same yields and the same worst figures to three decimals.
+Unless another run is named, the figures below come from the clean-clone CI run of commit b7f3db6 pinned to 2 cores (`taskset -c 0,1`).
 
 ## Results
 
+The results below come from the clean-clone CI run of commit 7523fac, whose core is the one shipped. The worst INL and DNL are the largest of the figures that `guidearray linearity` printed for the 40 Monte Carlo samples of each corner, which signoff runs at seeds 1 to 40. The full scale and the nominal INL come from the nominal run of each corner.
+
 | Corner | INL yield | DNL yield | Worst INL of 40 samples (LSB) | Worst DNL of 40 samples (LSB) | Full scale (uA) | Nominal INL (LSB) |
 |---|---|---|---|---|---|---|
-| `tt` | 1.00 | 1.00 | 0.185 | 0.070 | 605.2 | 0.00006 |
-| `ss` | 1.00 | 1.00 | 0.153 | 0.057 | 612.6 | 0.0004 |
-| `ff` | 1.00 | 1.00 | 0.223 | 0.084 | 597.3 | 0.00004 |
+| `tt` | 1.00 | 1.00 | 0.236 | 0.083 | 605.2 | 0.00006 |
+| `ss` | 1.00 | 1.00 | 0.194 | 0.068 | 612.6 | 0.0004 |
+| `ff` | 1.00 | 1.00 | 0.284 | 0.101 | 597.3 | 0.00004 |
 
-Every sample of every corner is within 0.5 LSB of INL and DNL, so `inl_yield` and `dnl_yield` are met with margin. The full scale is 4 to 5 % under 630 uA, because the reference orbit is diode connected and its drain sits about 0.4 V above the unit drains (Cascode bias of dac6). The full scale and the nominal INL come from the nominal runs of that sign-off run. The nominal INL is that of V(OUTP) - V(OUTN). Each load current alone bends more, with a peak INL of 0.0009 LSB at tt (0.00087 LSB for `LOADP` and 0.00088 LSB for `LOADN`, on the nominal curve of `signoff sim signoff/dac6.toml static --samples 0` on commit b7f3db6). That is what the units' finite output resistance gives, as each output falls with the code and its units' current with it, and the difference of the two outputs cancels most of it. A sign-off run of commit ad5a0a1, whose bench was a transient form (section Run time), gave yields of 1.00 and worst figures within 0.001 LSB of these.
+Every sample of every corner is within 0.5 LSB of INL and DNL, so `inl_yield` and `dnl_yield` are met with margin. The worst INL is that of seed 21 and the worst DNL that of seed 25 at every corner. The full scale is 2.8 to 5.2 % under 630 uA, because the reference orbit is diode connected and its drain sits about 0.4 V above the unit drains (Cascode bias of dac6). The nominal INL is that of V(OUTP) - V(OUTN). Each load current alone bends more, with a peak INL of 0.0009 LSB at tt (0.00087 LSB for `LOADP` and 0.00088 LSB for `LOADN`, on the nominal curve of `signoff sim signoff/dac6.toml static --samples 0` on commit b7f3db6). That is what the units' finite output resistance gives, as each output falls with the code and its units' current with it, and the difference of the two outputs cancels most of it.
 
 ## Extraction
 
